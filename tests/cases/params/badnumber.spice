@@ -1,0 +1,1 @@
+.param cf_w = 9..1u

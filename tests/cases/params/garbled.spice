@@ -1,0 +1,2 @@
+.param cf_w = 9
+cf_w 9

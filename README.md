@@ -1,0 +1,49 @@
+# OROMA
+
+OROMA sizes an adaptive band-switched low-noise amplifier on the SKY130 1.8 V devices. The block,
+`lna_top`, is a single-ended cascode with inductive source degeneration that serves a 1.9 GHz DECT band
+and a 2.4 GHz Bluetooth band. A fixed MiM capacitor CF across the gate and source of the input device sets
+the Bluetooth match, and in DECT mode a triode switch adds a second MiM capacitor CX, which moves the match
+down to 1.9 GHz. Lg, Ls, the input DC block and the load live off the block, in the testbenches.
+
+The sizes are typed once, in `design/lna_params.tcl` (schematics and layout scripts) and
+`design/lna_params.spice` (testbenches). The xschem schematics, the Magic layout scripts and the ngspice
+benches all read them. The first sizes are a hand calculation from the thesis equations, given in
+`doc/first_sizing.md`; the OROMA commands that will write these files are not built yet.
+
+## Set-up and use
+
+You need a machine with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem 3.4, Magic 8.3,
+netgen, KLayout, ngspice 45, Tcl 8.6 and the `signoff` command. Two commands do all the work from a fresh
+clone:
+
+| Command | What it does |
+|---|---|
+| `make design` | netlists the schematics into `build/xschem`, draws the layouts into `build/gds`, and runs `signoff run signoff/lna.toml` |
+| `make test` | builds the same views and runs the project's tests (`tclsh tests/run.tcl`), ending with an `N passed, N failed` line |
+
+`.ci/run` installs the Debian packages it uses, runs both, prints `signoff/pending` and ends with its own
+`N passed, N failed` line.
+
+## Sign-off
+
+`signoff` is a tool the project needs, and it is not part of this repository. `signoff run
+signoff/lna.toml` runs DRC, LVS and extraction of every cell and every testbench on the extracted netlist
+at the corners of the locked specification (`signoff/lna.limits.toml`, copied unchanged from the lock).
+Only its last line `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failing
+item stands in `signoff/pending` with its reason, so the design is not finished.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | the parameter files |
+| xschem/ | schematics, symbols and the xschemrc |
+| layout/ | Magic Tcl scripts that draw each cell |
+| benches/ | ngspice testbenches |
+| signoff/ | lna.toml, the locked limits and the pending list |
+| oroma/ | the Tcl tool and its tcltest suite |
+| tests/ | project tests, their cases and fixtures |
+| doc/ | the sizing notes and the design review table |
+
+Everything that is built goes into `build/`, which is never committed.

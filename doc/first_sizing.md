@@ -1,0 +1,72 @@
+# First sizing
+
+The first sizes of `lna_core`, `lna_band_switch` and the VCAS divider come from the equations of the
+multistandard adaptive LNA thesis, sections 7.2 and 7.5, evaluated by hand with a few single-device
+ngspice runs at tt, 27 C. They stand in `design/lna_params.tcl` and `design/lna_params.spice` until
+`oroma solve`, `oroma trim` and `oroma emit` exist.
+
+## Matching equations
+
+With Lg = n Ls, the input impedance of the inductively degenerated stage is
+
+    Re(Zin) = gm Ls / Ct = Rs = 50 ohm
+    w0^2 (Lg + Ls) Ct = 1
+
+where Ct is the whole capacitance from gate to source (M0's Cgg, CF, and CX in DECT mode). Solving the
+two for Ct gives Ct = sqrt(gm / (Rs (n + 1))) / w0, and then Ls = Rs Ct / gm.
+
+| Quantity | DECT (1.9 GHz) | Bluetooth (2.4 GHz) |
+|---|---|---|
+| gm target | 20 mS | 12.54 mS (0.627 of DECT) |
+| Ct | 530 fF | 332 fF |
+| Ls | 1.32 nH | 1.32 nH |
+| Lg (n = 9) | 11.9 nH | 11.9 nH |
+| Re(Zin) | 50 ohm | 50 ohm |
+
+Because L = Lg + Ls is shared by both modes, Ct must scale by (1.9/2.4)^2 = 0.627, and with Ls shared
+the gm must scale by the same ratio to keep Re(Zin) at 50 ohm (thesis section 7.5).
+
+## Input device
+
+M0 is 3 units (N = 3) of 8 fingers of 4.5 um at L = 0.15 um, 108 um in all, and the replica MA is one
+unit. A single-device run with VDS = 0.5 V gave these points:
+
+| VGS | ID | gm |
+|---|---|---|
+| 0.75 V | 0.74 mA | 11.4 mS |
+| 0.80 V | 1.49 mA | 19.1 mS |
+| 0.85 V | 2.62 mA | 27.0 mS |
+
+so the DECT target needs VGS of about 0.81 V and the Bluetooth target about 0.765 V. The Cgg of M0,
+taken from the AC gate current at 1 GHz, is 120 fF at VGS = 0.64 V and about 135 fF at the DECT bias.
+The cascode M1 has the same size as M0, and MAC the same as MA.
+
+## Band switch
+
+The MiM capacitor cap_mim_m3_1 gave 206 fF for 10 x 10 um and 812 fF for 20 x 20 um, about 2.0 fF/um^2
+plus 0.15 fF/um of edge. The switch MSW (24 um, L = 0.15 um) has an on-resistance of 38 ohm at
+VGS = 1.8 V and an off capacitance of 17 fF at 2.4 GHz.
+
+| Part | Sum | Size |
+|---|---|---|
+| CF | 332 fF - 135 fF (M0) - about 20 fF (CX off path) - about 10 fF (wiring) = 167 fF | 9 x 9 um |
+| CX | 530 fF - 332 fF + about 20 fF (the off path it replaces) = 218 fF | 10.3 x 10.3 um |
+
+w CX Ron is about 0.1 at 1.9 GHz. RP (20 kohm) holds the CX bottom plate at VSS when the switch is off.
+
+## Load and bias
+
+RD is res_high_po 2.85 x 1.0 um, about 257 ohm. With Gm = 1 / (w0 Ls) when matched (63 mS in DECT,
+50 mS in Bluetooth) and about 180 fF at RFOUT, the voltage gain from the input port is about 24 dB in
+DECT mode and 21 dB in Bluetooth mode, against limits of 15 and 10 dB. The gate bias resistor RB is
+20 kohm. The VCAS divider (14.9 and 29.9 kohm) sets VCAS = 0.667 VDD, 1.2 V at 1.8 V, and draws 40 uA.
+
+## Bench parts
+
+| Part | Value | Series resistance, DECT | Series resistance, Bluetooth |
+|---|---|---|---|
+| Lg, Q = 10 | 11.9 nH | 14.2 ohm | 17.9 ohm |
+| Ls, Q = 10 | 1.32 nH | 1.58 ohm | 1.99 ohm |
+| Cin, Q = 20 | 10 pF | 0.42 ohm | 0.33 ohm |
+
+Cin is about 19 times the DECT total of 530 fF.
