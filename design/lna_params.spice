@@ -26,10 +26,10 @@
 .param rb_l = 19
 
 * Band switch
-.param cf_w = 9
-.param cf_l = 9
-.param cx_w = 10.3
-.param cx_l = 10.3
+.param cf_w = 10.1
+.param cf_l = 10.1
+.param cx_w = 11.0
+.param cx_l = 11.0
 .param msw_l = 0.15
 .param msw_nf = 8
 .param msw_w = 24
@@ -62,5 +62,5 @@
 .param cblock_out = 1n
 
 * Gate bias that stands in for the servo until lna_servo exists
-.param vg_dect = 0.81
-.param vg_bt = 0.765
+.param vg_dect = 0.819
+.param vg_bt = 0.766

@@ -26,10 +26,10 @@ set rb_w 0.35
 set rb_l 19
 
 # Band switch
-set cf_w 9
-set cf_l 9
-set cx_w 10.3
-set cx_l 10.3
+set cf_w 10.1
+set cf_l 10.1
+set cx_w 11.0
+set cx_l 11.0
 set msw_l 0.15
 set msw_nf 8
 set msw_w 24
