@@ -19,10 +19,9 @@ design: netlists layout
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc design/lna_params.tcl
-	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem -N $*.spice $<
-	@test -s $@
+# Netlist each cell with its subcells, since lna_top.spice holds their subcircuits
+build/xschem/%.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc xschem/netlist.tcl design/lna_params.tcl
+	tclsh xschem/netlist.tcl $*
 
 layout: $(GDS)
 
