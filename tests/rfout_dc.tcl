@@ -6,7 +6,7 @@ namespace eval rfout_dc {
 
 # run one bench at tt and return what signoff printed
 proc rfout_dc::simulate {root bench flags} {
-    set command [list signoff sim signoff/lna.toml $bench --corner tt {*}$flags]
+    set command [list signoff sim signoff/lna.toml $bench --corner tt --samples 0 {*}$flags]
     set here [pwd]
     cd $root
     catch {exec {*}$command 2>@1} output

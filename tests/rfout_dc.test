@@ -83,7 +83,7 @@ test read-error {a run that ngspice voided} -body {
 
 # run the benches at tt
 proc checkMode {mode} {
-    set benches [list sparam_$mode gain_$mode supply_$mode]
+    set benches [list sparam_$mode gain_$mode gm_$mode supply_$mode]
     set values {}
     foreach bench $benches {
         puts "rfout_dc: signoff sim $bench --corner tt $::simFlags"
@@ -100,11 +100,11 @@ proc checkMode {mode} {
     return ok
 }
 
-test bench-dect {sparam, gain and supply agree in DECT mode} -body {
+test bench-dect {sparam, gain, gm and supply agree in DECT mode} -body {
     checkMode dect
 } -result ok
 
-test bench-bt {sparam, gain and supply agree in Bluetooth mode} -body {
+test bench-bt {sparam, gain, gm and supply agree in Bluetooth mode} -body {
     checkMode bt
 } -result ok
 
