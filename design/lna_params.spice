@@ -26,10 +26,10 @@
 .param rb_l = 19
 
 * Band switch
-.param cf_w = 10.1
-.param cf_l = 10.1
-.param cx_w = 11.0
-.param cx_l = 11.0
+.param cf_w = 8.99
+.param cf_l = 8.99
+.param cx_w = 11.14
+.param cx_l = 11.14
 .param msw_l = 0.15
 .param msw_nf = 8
 .param msw_w = 24
@@ -38,8 +38,8 @@
 
 * Cascode bias divider and bypass capacitors (lna_top)
 .param rcas_w = 0.35
-.param rcas_top_l = 14
-.param rcas_bot_l = 29
+.param rcas_top_l = 10.3
+.param rcas_bot_l = 32.9
 .param cbyp_w = 20
 .param cbyp_l = 20
 .param ccas_n = 1
@@ -62,5 +62,5 @@
 .param cblock_out = 1n
 
 * Gate bias that stands in for the servo until lna_servo exists
-.param vg_dect = 0.819
-.param vg_bt = 0.766
+.param vg_dect = 0.8212
+.param vg_bt = 0.7645

@@ -26,10 +26,10 @@ set rb_w 0.35
 set rb_l 19
 
 # Band switch
-set cf_w 10.1
-set cf_l 10.1
-set cx_w 11.0
-set cx_l 11.0
+set cf_w 8.99
+set cf_l 8.99
+set cx_w 11.14
+set cx_l 11.14
 set msw_l 0.15
 set msw_nf 8
 set msw_w 24
@@ -38,8 +38,8 @@ set rp_l 19
 
 # Cascode bias divider and bypass capacitors (lna_top)
 set rcas_w 0.35
-set rcas_top_l 14
-set rcas_bot_l 29
+set rcas_top_l 10.3
+set rcas_bot_l 32.9
 set cbyp_w 20
 set cbyp_l 20
 set ccas_n 1
