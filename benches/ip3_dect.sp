@@ -1,11 +1,10 @@
 * DECT two-tone IIP3 of lna_top
 .include "$ROOT/design/lna_params.spice"
 
-* set the mode, the tones and the part losses
+* set the mode and the tones
 .param fc = {f_dect}
 .param vmode = {vdd}
 .param vgate = {vg_dect}
-.param two_pi = 6.283185307179586
 .param spacing = 10meg
 .param pin_dbm = -35
 .param rsource = 50
@@ -13,28 +12,12 @@
 .csparam f_low = {fc-spacing/2}
 .csparam f_high = {fc+spacing/2}
 .csparam rsource = {rsource}
+.include "$ROOT/benches/lna_network.spice"
 
-* drive the supplies and the gate
-Vdd VDD 0 {vdd}
-Vrepl VDD REPL 0
-Vmode MODE 0 {vmode}
-Vvg VG 0 {vgate}
-
-* feed two tones from the 50 ohm source through the DC block and the inductors
+* drive the input network with two tones from the 50 ohm source
 Vlow SRC MID dc 0 sin(0 {vtone} {fc-spacing/2})
 Vhigh MID 0 dc 0 sin(0 {vtone} {fc+spacing/2})
 Rsrc SRC PIN {rsource}
-Cin PIN CINB {cin}
-Rcin CINB LGA {1/(two_pi*fc*cin*q_cap)}
-Lg LGA LGB {lg}
-Rlg LGB RFIN {two_pi*fc*lg/q_ind}
-Ls RFSRC LSB {ls}
-Rls LSB 0 {two_pi*fc*ls/q_ind}
-
-xdut RFIN RFSRC RFOUT MODE VG REPL VDD 0 lna_top
-
-* load RFOUT
-Cload RFOUT 0 {cload}
 
 .control
 * print the operating point

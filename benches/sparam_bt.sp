@@ -1,31 +1,16 @@
 * Bluetooth S-parameters of lna_top
 .include "$ROOT/design/lna_params.spice"
 
-* set the mode and the part losses
+* set the mode
 .param fc = {f_bt}
 .param vmode = 0
 .param vgate = {vg_bt}
-.param two_pi = 6.283185307179586
+.include "$ROOT/benches/lna_network.spice"
 
-* drive the supplies and the gate
-Vdd VDD 0 {vdd}
-Vrepl VDD REPL 0
-Vmode MODE 0 {vmode}
-Vvg VG 0 {vgate}
-
-* feed port 1 through the DC block and the inductors
+* drive the input network from port 1
 Vp1 PIN 0 dc 0 ac 1 portnum 1 z0 50
-Cin PIN CINB {cin}
-Rcin CINB LGA {1/(two_pi*fc*cin*q_cap)}
-Lg LGA LGB {lg}
-Rlg LGB RFIN {two_pi*fc*lg/q_ind}
-Ls RFSRC LSB {ls}
-Rls LSB 0 {two_pi*fc*ls/q_ind}
 
-xdut RFIN RFSRC RFOUT MODE VG REPL VDD 0 lna_top
-
-* load RFOUT and reach port 2 through its DC block
-Cload RFOUT 0 {cload}
+* reach port 2 through the output DC block
 Cout RFOUT POUT {cblock_out}
 Vp2 POUT 0 dc 0 ac 0 portnum 2 z0 50
 
