@@ -220,37 +220,57 @@ namespace eval drawing {
     set cap_gap 0.3
     set ring_gap 0.6
     set ring_bar 0.17
-    set rfin_width 3.0
-    set rfin_inset 0.6
+    set ring_corner 0.4
+    set mode_width 0.4
+    set mode_gap 0.3
+    set spine_width 2.0
+    set spine_gap 0.5
+    set plate_margin 0.5
     set exit_width 2.0
     set bar_margin 0.1
     set bar_split 0.2
+    set bar_least 0.8
+
+    # find how far the switch ring sits inside the switch's box
+    set msw_finger [expr {$::msw_w / double($::msw_nf)}]
+    set msw_size [list w $msw_finger l $::msw_l nf $::msw_nf]
+    set trial [place measured sky130::sky130_fd_pr__nfet_01v8 0 0 0 {*}$msw_size]
+    set ring_inset [expr {[lindex [dict get [nfet_geometry $trial] ring] 0] - [lindex $trial 0]}]
+    select cell measured
+    delete
 
     # place CX at the bottom, its bottom-plate contact along the lower edge
     set cx [place cx sky130::sky130_fd_pr__cap_mim_m3_1 90 0 0 w $::cx_w l $::cx_l]
     lassign $cx cx_x1 cx_y1 cx_x2 cx_y2
     lassign [probe m4 $cx_x1 [expr {($cx_y1 + $cx_y2) / 2.0}] $cx_x2 $cx_y2] \
-        cx_plate_x1 - cx_plate_x2 cx_plate_top
+        - - cx_plate_x2 cx_plate_top
 
-    # place the switch above CX, at its right
-    set msw_finger [expr {$::msw_w / double($::msw_nf)}]
-    lassign [measure sky130::sky130_fd_pr__nfet_01v8 0 \
-        w $msw_finger l $::msw_l nf $::msw_nf] msw_width
+    # place the switch on CX, its ring clear of the MODE strap at the left
     set msw [place msw sky130::sky130_fd_pr__nfet_01v8 0 \
-        [expr {$cx_x2 - $msw_width}] [expr {$cx_y2 + $cap_gap}] \
-        w $msw_finger l $::msw_l nf $::msw_nf]
+        [expr {$mode_width + $mode_gap - $ring_inset}] [expr {$cx_y2 + $cap_gap}] {*}$msw_size]
     lassign $msw msw_x1 msw_y1 msw_x2 msw_y2
     set fet [nfet_geometry $msw]
 
-    # place CF above the switch, its bottom-plate contact along the upper edge
+    # place CF on the switch, its bottom-plate contact along the upper edge
     set cf [place cf sky130::sky130_fd_pr__cap_mim_m3_1 270 0 [expr {$msw_y2 + $cap_gap}] \
         w $::cf_w l $::cf_l]
     lassign $cf cf_x1 cf_y1 cf_x2 cf_y2
     lassign [probe m4 $cf_x1 $cf_y1 $cf_x2 [expr {($cf_y1 + $cf_y2) / 2.0}]] \
-        - cf_plate_bottom - -
+        - cf_plate_bottom cf_plate_x2 -
+
+    # set the RFIN spine right of the switch, inside both top plates where they reach
+    set spine_x1 [expr {max($msw_x2 + $spine_gap, \
+        min($cx_plate_x2, $cf_plate_x2) - $spine_width - $plate_margin)}]
+    set spine_x2 [expr {$spine_x1 + $spine_width}]
+
+    # Widen a spine that leaves CF near the corner where the RFIN exit leaves too,
+    # because two narrow pieces meeting at a plate corner break the metal 4 notch rule.
+    if {$spine_x2 > $cf_plate_x2 - $plate_margin} {
+        set spine_x2 [expr {max($spine_x2, $cf_plate_x2 + $plate_margin)}]
+    }
 
     # place RP at the right
-    set right_edge [expr {max($cx_x2, $cf_x2, $msw_x2)}]
+    set right_edge [expr {max($cx_x2, $cf_x2, $msw_x2, $spine_x2)}]
     set rp [place rp sky130::sky130_fd_pr__res_high_po_0p35 0 \
         [expr {$right_edge + $ring_gap}] 0 w $::rp_w l $::rp_l]
     lassign $rp rp_x1 rp_y1 rp_x2 rp_y2
@@ -271,10 +291,14 @@ namespace eval drawing {
     set pitch [expr {($strip_right - $strip_left - $strip) / $::msw_nf}]
     set msw_yc [expr {($strip_bottom + $strip_top) / 2.0}]
 
-    # strap drains (CXB) in the lower half, sources (RFSRC) in the upper half
+    # Strap drains (CXB) along the lower end, sources (RFSRC) along the upper end.
+    # Bars a quarter of the finger long keep the drain-source overlap small while
+    # the column metal adds little to the on-resistance.
+    set bar_height [expr {min(max($bar_least, $msw_finger / 4.0), \
+        $msw_yc - $bar_split - $strip_bottom - $bar_margin)}]
     set drain_bar [list [expr {$strip_left - $bar_margin}] [expr {$strip_bottom + $bar_margin}] \
-        [expr {$strip_right + $bar_margin}] [expr {$msw_yc - $bar_split}]]
-    set source_bar [list [expr {$strip_left - $bar_margin}] [expr {$msw_yc + $bar_split}] \
+        [expr {$strip_right + $bar_margin}] [expr {$strip_bottom + $bar_margin + $bar_height}]]
+    set source_bar [list [expr {$strip_left - $bar_margin}] [expr {$strip_top - $bar_margin - $bar_height}] \
         [expr {$strip_right + $bar_margin}] [expr {$strip_top - $bar_margin}]]
     rect m2 {*}$drain_bar
     rect m2 {*}$source_bar
@@ -288,38 +312,48 @@ namespace eval drawing {
         via via1 [expr {$xc - 0.13}] [expr {$y1 + 0.06}] [expr {$xc + 0.13}] [expr {$y2 - 0.06}]
     }
 
-    # join the drain bar to the CX bottom plate, the source bar to CF's
+    # drop the drain bar straight onto the CX bottom plate
     lassign $drain_bar x1 y1 x2 y2
     via via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     rect m3 $x1 [expr {$cx_y2 - 0.5}] $x2 $y2
+
+    # lift the source bar onto the CF bottom plate and run RFSRC out under CF's foot
     lassign $source_bar x1 y1 x2 y2
     via via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     rect m3 $x1 $y1 $x2 [expr {$cf_y1 + 0.5}]
-
-    # run RFSRC out to the right edge on metal 3
-    set rfsrc_exit [list $x1 $y1 $cell_right $cf_y1]
+    set rfsrc_exit [list $x1 [expr {max($y1, $cf_y1 - $exit_width)}] $cell_right $cf_y1]
     rect m3 {*}$rfsrc_exit
 
-    # join the gate rows left of the ring (MODE)
+    # join the gate rows at the left edge (MODE)
     lassign [dict get $fet ring] ring_left ring_bottom ring_right ring_top
-    set mode_x2 [expr {$ring_left - 0.3}]
-    set mode_x1 [expr {$mode_x2 - 0.4}]
     lassign [dict get $fet top_row] - top_y1 top_x2 top_y2
     lassign [dict get $fet bottom_row] - bottom_y1 bottom_x2 bottom_y2
-    rect m1 $mode_x1 $top_y1 $top_x2 $top_y2
-    rect m1 $mode_x1 $bottom_y1 $bottom_x2 $bottom_y2
-    rect m1 $mode_x1 $bottom_y1 $mode_x2 $top_y2
-    set mode_pin [list $cx_x1 [expr {$msw_yc - 0.2}] $mode_x2 [expr {$msw_yc + 0.2}]]
-    rect m1 {*}$mode_pin
+    rect m1 0 $top_y1 $top_x2 $top_y2
+    rect m1 0 $bottom_y1 $bottom_x2 $bottom_y2
+    rect m1 0 $bottom_y1 $mode_width $top_y2
+    set mode_pin [list 0 [expr {$msw_yc - 0.2}] $mode_width [expr {$msw_yc + 0.2}]]
+
+    # strap the switch ring on metal 1 along the sides that no gate row crosses (VSS)
+    set inner_left [expr {$ring_left + $ring_corner}]
+    set inner_right [expr {$ring_right - $ring_corner}]
+    via mcon $inner_left [expr {$ring_top - $ring_bar}] $inner_right $ring_top
+    via mcon $inner_left $ring_bottom $inner_right [expr {$ring_bottom + $ring_bar}]
+    via mcon [expr {$ring_right - $ring_bar}] [expr {$ring_bottom + $ring_corner}] \
+        $ring_right [expr {$ring_top - $ring_corner}]
+    rect m1 [expr {$ring_left - 0.06}] [expr {$ring_top - $ring_bar - 0.06}] \
+        [expr {$ring_right + 0.06}] [expr {$ring_top + 0.06}]
+    rect m1 [expr {$ring_left - 0.06}] [expr {$ring_bottom - 0.06}] \
+        [expr {$ring_right + 0.06}] [expr {$ring_bottom + $ring_bar + 0.06}]
+    rect m1 [expr {$ring_right - $ring_bar - 0.06}] [expr {$ring_bottom - 0.06}] \
+        [expr {$ring_right + 0.06}] [expr {$ring_top + 0.06}]
 
     # tie the switch ring to the resistor ring (VSS)
-    set ring_bar_x1 [expr {$ring_right - $ring_bar}]
-    via mcon $ring_bar_x1 [expr {$ring_bottom + $ring_bar}] $ring_right [expr {$ring_top - $ring_bar}]
     via mcon $rp_ring_left [expr {$rp_ring_bottom + $ring_bar}] \
         [expr {$rp_ring_left + $ring_bar}] [expr {$rp_ring_top - $ring_bar}]
     via mcon [expr {$rp_ring_right - $ring_bar}] [expr {$rp_ring_bottom + $ring_bar}] \
         $rp_ring_right [expr {$rp_ring_top - $ring_bar}]
-    rect m1 $ring_bar_x1 [expr {$msw_yc - 0.5}] [expr {$rp_ring_left + $ring_bar}] [expr {$msw_yc + 0.5}]
+    rect m1 [expr {$ring_right - $ring_bar}] [expr {$msw_yc - 0.5}] \
+        [expr {$rp_ring_left + $ring_bar}] [expr {$msw_yc + 0.5}]
     set vss_pin [list [expr {$rp_ring_right - $ring_bar - 0.06}] [expr {$rp_ring_bottom + $ring_bar}] \
         [expr {$rp_ring_right + 0.06}] [expr {$rp_ring_top - $ring_bar}]]
 
@@ -330,18 +364,19 @@ namespace eval drawing {
         [expr {$rp_xc + 0.085}] $rp_ring_top
     lassign $rp_bottom x1 y1 x2 y2
     stack m1 m3 [expr {$rp_xc - 0.14}] [expr {$y1 + 0.1}] [expr {$rp_xc + 0.14}] [expr {$y2 - 0.1}]
-    rect m3 [expr {$cx_x2 - 0.5}] [expr {$y1 + 0.05}] [expr {$rp_xc + 0.19}] [expr {$y2 - 0.05}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    rect m3 [expr {$cx_x2 - 0.5}] [expr {$ym - 0.3}] [expr {$rp_xc + 0.19}] [expr {$ym + 0.3}]
 
-    # join the top plates on the left and run RFIN out across the top of CX
-    set rfin_x1 [expr {$cx_x1 + $rfin_inset}]
-    set rfin_x2 [expr {$rfin_x1 + $rfin_width}]
-    rect m4 $rfin_x1 [expr {$cx_plate_top - 2.0}] $rfin_x2 [expr {$cf_plate_bottom + 2.0}]
-    set rfin_exit [list [expr {$cx_plate_x2 - 1.0}] [expr {$cx_plate_top - $exit_width}] \
-        $cell_right $cx_plate_top]
+    # join the top plates through the spine and run RFIN out along the foot of CF
+    rect m4 [expr {min($cx_plate_x2 - 1.0, $spine_x1)}] [expr {$cx_plate_top - $exit_width}] \
+        $spine_x2 $cx_plate_top
+    rect m4 $spine_x1 [expr {$cx_plate_top - $exit_width}] $spine_x2 [expr {$cf_plate_bottom + $exit_width}]
+    set rfin_exit [list [expr {min($cf_plate_x2 - 1.0, $spine_x1)}] $cf_plate_bottom \
+        $cell_right [expr {$cf_plate_bottom + $exit_width}]]
     rect m4 {*}$rfin_exit
 
     # label the ports
-    pin RFIN m4 1 $rfin_x1 [expr {$cx_plate_top - 0.5}] $rfin_x2 [expr {$cf_plate_bottom + 0.5}]
+    pin RFIN m4 1 $spine_x1 [expr {$cx_plate_top - 0.5}] $spine_x2 [expr {$cf_plate_bottom + 0.5}]
     pin RFSRC m3 2 {*}$rfsrc_exit
     pin MODE m1 3 {*}$mode_pin signal input
     pin VSS m1 4 {*}$vss_pin ground

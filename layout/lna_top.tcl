@@ -87,7 +87,7 @@ proc drawing::draw_top {x0 y0} {
     set rfsrc_bridge [list [expr {$sw_x2 - 0.5}] $y1 [expr {$core_x1 + 0.3}] $y2]
     rect m3 {*}$rfsrc_bridge
 
-    # lift RFIN to metal 4 at the core pin and drop it to the switch exit
+    # lift RFIN to metal 4 at the core pin and run it to the switch exit
     lassign $pin(RFIN) layer x1 y1 x2 y2
     set stack_x1 [expr {$core_x1 - 1.2}]
     rect $layer $stack_x1 $y1 [expr {$core_x1 + 0.3}] $y2
@@ -95,7 +95,8 @@ proc drawing::draw_top {x0 y0} {
     lassign $exit(rfin) - rfin_y1 - rfin_y2
     set rfin_x2 $core_x1
     set rfin_x1 [expr {$rfin_x2 - $rfin_width}]
-    rect m4 $rfin_x1 $rfin_y1 $rfin_x2 $y2
+    set rfin_low [expr {min($y1, $rfin_y1)}]
+    rect m4 $rfin_x1 $rfin_low $rfin_x2 [expr {max($y2, $rfin_y2)}]
     rect m4 [expr {$sw_x2 - 0.5}] $rfin_y1 $rfin_x2 $rfin_y2
     set rfin_pin [list $rfin_x1 $rfin_y1 $rfin_x2 $rfin_y2]
 
@@ -131,7 +132,11 @@ proc drawing::draw_top {x0 y0} {
     # size the capacitor bank, two rows of three
     lassign [measure sky130::sky130_fd_pr__cap_mim_m3_1 90 w $::cbyp_w l $::cbyp_l] \
         cap_width cap_height
-    set bank_x1 $sw_x1
+    set vg_drop_x [expr {$sw_x2 + 1.6}]
+
+    # Under a switch wider than a bank capacitor, shift the bank right, so that
+    # the VG drop beside the switch still lands on the VG plate.
+    set bank_x1 [expr {max($sw_x1, $vg_drop_x + 2.0 - $cap_width)}]
     set bank_y2 [expr {min($sw_y1 - $bank_gap, $rct_y1 - $divider_gap)}]
     set names [list]
     for {set index 1} {$index <= $::cdd_n} {incr index} {lappend names xcdd$index}
@@ -269,9 +274,12 @@ proc drawing::draw_top {x0 y0} {
     stack $layer m3 [expr {$vg_x1 + 0.1}] [expr {$y1 + 0.05}] [expr {$vg_x2 - 0.1}] [expr {$y2 - 0.05}]
     rect m3 $vg_x1 $vg_y1 $vg_x2 $y2
     lassign $plate(xcvg1) cvg_x1 - cvg_x2 cvg_y2
-    set xc [expr {$sw_x2 + 1.6}]
+    set xc $vg_drop_x
     if {$xc + 1.0 > $cvg_x2} {
         error "lna_top: the VG plate does not reach past the switch"
+    }
+    if {$rfin_low < $vg_y2 + 0.5} {
+        error "lna_top: the RFIN riser reaches down to the VG drop"
     }
     rect m3 [expr {$xc - 0.8}] $vg_y1 $vg_x2 $vg_y2
     stack m3 m4 [expr {$xc - 0.7}] [expr {$vg_y1 + 0.1}] [expr {$xc + 0.7}] [expr {$vg_y2 - 0.1}]
@@ -308,7 +316,7 @@ proc drawing::draw_top {x0 y0} {
 
     # run MODE out to the left edge
     lassign $exit(mode) x1 y1 x2 y2
-    set mode_pin [list [expr {$bank_x1 - 1.5}] $y1 [expr {$x1 + 1.0}] $y2]
+    set mode_pin [list [expr {min($bank_x1, $sw_x1) - 1.5}] $y1 [expr {$x1 + 1.0}] $y2]
     rect m1 {*}$mode_pin
 
     # label the ports
