@@ -26,13 +26,13 @@
 .param rb_l = 19
 
 * Band switch
-.param cf_w = 8.99
-.param cf_l = 8.99
-.param cx_w = 11.14
-.param cx_l = 11.14
+.param cf_w = 8.16
+.param cf_l = 8.16
+.param cx_w = 11.76
+.param cx_l = 11.76
 .param msw_l = 0.15
-.param msw_nf = 8
-.param msw_w = 24
+.param msw_nf = 24
+.param msw_w = 72
 .param rp_w = 0.35
 .param rp_l = 19
 

@@ -26,13 +26,13 @@ set rb_w 0.35
 set rb_l 19
 
 # Band switch
-set cf_w 8.99
-set cf_l 8.99
-set cx_w 11.14
-set cx_l 11.14
+set cf_w 8.16
+set cf_l 8.16
+set cx_w 11.76
+set cx_l 11.76
 set msw_l 0.15
-set msw_nf 8
-set msw_w 24
+set msw_nf 24
+set msw_w 72
 set rp_w 0.35
 set rp_l 19
 

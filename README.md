@@ -25,6 +25,27 @@ clone:
 `.ci/run` installs the Debian packages it uses, runs both, prints `signoff/pending` and ends with its own
 `N passed, N failed` line.
 
+## Testbenches
+
+Every bench is a plain ngspice deck in `benches/` that signoff runs on the extracted `lna_top` at the
+corners of the specification. The off-block parts (the 50 ohm source, the DC block Cin, Lg and Ls with
+their series losses, the 100 fF load and the supply) are ideal elements in `benches/lna_network.spice`,
+which every bench includes. Until the gm servo exists, the benches drive the temporary VG pin from an
+ideal source at `vg_dect` or `vg_bt` and tie the temporary REPL pin to VDD, so the gm is held only at tt.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| sparam_dect, sparam_bt | .sp across the band and from 0.1 to 10 GHz | s11_max_db, k_min |
+| gain_dect, gain_bt | .ac into the 100 fF load | av_min_db |
+| noise_dect, noise_bt | .noise, NF by `benches/nf.tcl` with the source at 290 K | nf_max_db |
+| ip3_dect, ip3_bt | two-tone .tran, DFT by `benches/linearity.tcl` | iip3_dbm |
+| p1db_dect, p1db_bt | stepped one-tone .tran | p1db_dbm |
+| gm_dect, gm_bt | .ac at 100 MHz with RFOUT shorted through 1 nF | gm_error_pct |
+| supply_dect, supply_bt | .op at 1.8 V | idd_ma |
+
+You can run one bench while you design, for example
+`signoff sim signoff/lna.toml noise_dect --corner ss` (add `--schematic` to simulate the schematic).
+
 ## Sign-off
 
 `signoff` is a tool the project needs, and it is not part of this repository. `signoff run
