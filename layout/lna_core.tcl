@@ -6,6 +6,23 @@ namespace eval lna_core {
     # Ring bar width, and gaps from devices and wiring to the ring
     variable bar 0.6
     variable gap 0.3
+
+    # Give every input finger a source stripe of its own. The extraction
+    # puts about 185 ohm on each diffusion contact, so the source contacts
+    # set most of the resistance in series with the M0 source, and a stripe
+    # shared by two fingers carries both currents. Splitting makes the row
+    # about 60 % longer and adds some capacitance on RFIN.
+    variable split_sources 1
+
+    # Heights over the diffusion edge of the input row gate wiring: poly
+    # strap and its contacts, metal 1 strap, RFIN bus on metal 2 and the
+    # VG bus on metal 1
+    variable strap {0.11 0.44}
+    variable strap_contact {0.19 0.36}
+    variable strap_metal {0.16 0.86}
+    variable strap_via {0.55 0.81}
+    variable rfin_bus {0.52 1.2}
+    variable vg_bus {1.34 1.74}
 }
 
 uplevel #0 [list source [file join $lna_core::home .. design lna_params.tcl]]
@@ -23,15 +40,25 @@ proc lna_core::rect {layer x1 y1 x2 y2} {
 
 # Magic lays out the cuts inside each contact area
 proc lna_core::via1 {x1 y1 x2 y2} {
-    rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    rect m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    rect m1 $x1 [expr {min($y1, $y2) - 0.03}] $x2 [expr {max($y1, $y2) + 0.03}]
+    rect m2 $x1 [expr {min($y1, $y2) - 0.03}] $x2 [expr {max($y1, $y2) + 0.03}]
     rect via1 $x1 $y1 $x2 $y2
 }
 
 proc lna_core::via2 {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect m3 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m2 [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] \
+        [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
+    rect m3 [expr {min($x1, $x2) - 0.07}] [expr {min($y1, $y2) - 0.07}] \
+        [expr {max($x1, $x2) + 0.07}] [expr {max($y1, $y2) + 0.07}]
     rect via2 $x1 $y1 $x2 $y2
+}
+
+proc lna_core::via3 {x1 y1 x2 y2} {
+    rect m3 [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
+        [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
+    rect m4 [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
+        [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
+    rect via3 $x1 $y1 $x2 $y2
 }
 
 proc lna_core::bbox {instance} {
@@ -137,9 +164,161 @@ proc lna_core::bridge {stripes pad centre} {
     }
 }
 
+# Set out the input row from its left end. Pairs of fingers share a drain
+# stripe. With split_sources each pair is its own island of diffusion and
+# every finger has a source stripe to itself; otherwise neighbouring pairs
+# share a source stripe. An odd finger left over is an island of its own
+# at the right end, so that its gate strap has room. Every stripe holds
+# one column of contacts.
+# Returns the row width, the stripes {net x}, the gates {x net} and the
+# islands {x1 x2}, with x measured from the left end.
+proc lna_core::plan_row {row_nf replica odd_net} {
+    variable split_sources
+    set edge 0.165
+    set end 0.145
+    set space 0.27
+    set length $::m0_l
+    set pairs [expr {$row_nf / 2}]
+    set stripes {}
+    set gates {}
+    set islands {}
+    set left 0.0
+    set x $end
+    for {set p 0} {$p < $pairs} {incr p} {
+        set net [expr {$p in $replica ? "ma" : "m0"}]
+        if {$split_sources || $p == 0} {
+            lappend stripes [list src $x]
+        }
+        set x [expr {$x + $edge}]
+        lappend gates [list [expr {$x + $length / 2.0}] $net]
+        set x [expr {$x + $length + $edge}]
+        lappend stripes [list [expr {$net eq "ma" ? "da" : "d0"}] $x]
+        set x [expr {$x + $edge}]
+        lappend gates [list [expr {$x + $length / 2.0}] $net]
+        set x [expr {$x + $length + $edge}]
+        lappend stripes [list src $x]
+        if {$split_sources && ($p < $pairs - 1 || $row_nf % 2)} {
+            lappend islands [list $left [expr {$x + $end}]]
+            set left [expr {$x + $end + $space}]
+            set x [expr {$left + $end}]
+        }
+    }
+    if {$row_nf % 2} {
+        if {!$split_sources} {
+            lappend islands [list $left [expr {$x + $end}]]
+            set left [expr {$x + $end + $space}]
+            set x [expr {$left + $end}]
+        }
+        lappend stripes [list src $x]
+        set x [expr {$x + $edge}]
+        lappend gates [list [expr {$x + $length / 2.0}] $odd_net]
+        set x [expr {$x + $length + $edge}]
+        lappend stripes [list [expr {$odd_net eq "ma" ? "da" : "d0"}] $x]
+    }
+    lappend islands [list $left [expr {$x + $end}]]
+    return [list [expr {$x + $end}] $stripes $gates $islands]
+}
+
+# Group neighbouring gates of one net into runs {net x1 x2}
+proc lna_core::gate_runs {gates} {
+    set runs {}
+    set length $::m0_l
+    foreach gate $gates {
+        lassign $gate x net
+        if {[llength $runs] && [lindex $runs end 0] eq $net} {
+            lset runs end 2 [expr {$x + $length / 2.0}]
+        } else {
+            lappend runs [list $net [expr {$x - $length / 2.0}] [expr {$x + $length / 2.0}]]
+        }
+    }
+    return $runs
+}
+
+# Draw the diffusion, gates and contact stripes of the input row, centred
+# on the origin. Returns the stripes {net x1 x2} in metal 1, taking the two
+# source stripes on either side of an island gap as one, so that the via
+# stacks drawn over them later join them.
+proc lna_core::draw_row {width stripes gates islands} {
+    variable strap
+    set hw [expr {$::m0_wf / 2.0}]
+    set shift [expr {-$width / 2.0}]
+
+    foreach island $islands {
+        lassign $island x1 x2
+        rect ndiff [expr {$x1 + $shift}] -$hw [expr {$x2 + $shift}] $hw
+    }
+    set reach [expr {$hw + [lindex $strap 1]}]
+    foreach gate $gates {
+        set x [expr {[lindex $gate 0] + $shift}]
+        rect poly [expr {$x - $::m0_l / 2.0}] -$reach [expr {$x + $::m0_l / 2.0}] $reach
+    }
+
+    # Fill each stripe with contacts and mcon over its full height
+    set drawn {}
+    foreach stripe $stripes {
+        lassign $stripe net x
+        set x [expr {$x + $shift}]
+        rect li [expr {$x - 0.085}] [expr {-$hw - 0.02}] [expr {$x + 0.085}] [expr {$hw + 0.02}]
+        rect m1 [expr {$x - 0.13}] -$hw [expr {$x + 0.13}] $hw
+        rect ndc [expr {$x - 0.085}] [expr {-$hw + 0.06}] [expr {$x + 0.085}] [expr {$hw - 0.06}]
+        rect mcon [expr {$x - 0.085}] [expr {-$hw + 0.06}] [expr {$x + 0.085}] [expr {$hw - 0.06}]
+        set x1 [expr {$x - 0.13}]
+        set x2 [expr {$x + 0.13}]
+        if {$net eq "src" && [llength $drawn] && [lindex $drawn end 0] eq "src"} {
+            lset drawn end 2 $x2
+        } else {
+            lappend drawn [list $net $x1 $x2]
+        }
+    }
+    return $drawn
+}
+
+# Strap the gates of each run at both ends: poly across the run with a
+# row of contacts, local interconnect and mcon over them, and metal 1.
+# M0 runs go up to the RFIN bus on metal 2; MA runs reach the VG bus
+# through a narrow stub under the RFIN bus.
+proc lna_core::strap_gates {runs shift} {
+    variable strap
+    variable strap_contact
+    variable strap_metal
+    variable strap_via
+    variable vg_bus
+    set hw [expr {$::m0_wf / 2.0}]
+    foreach side {1 -1} {
+        array unset y
+        foreach name {strap strap_contact strap_metal strap_via vg_bus} {
+            foreach t [set $name] {
+                lappend y($name) [expr {$side * ($hw + $t)}]
+            }
+        }
+        lassign $y(strap_contact) contact_in contact_out
+        foreach run $runs {
+            lassign $run net x1 x2
+            set x1 [expr {$x1 + $shift - 0.06}]
+            set x2 [expr {$x2 + $shift + 0.06}]
+            set inset [expr {min(0.06, ($x2 - $x1 - 0.17) / 2.0)}]
+            rect poly $x1 [lindex $y(strap) 0] $x2 [lindex $y(strap) 1]
+            rect li [expr {$x1 + $inset - 0.08}] $contact_in [expr {$x2 - $inset + 0.08}] [lindex $y(strap) 1]
+            if {$net eq "m0"} {
+                rect m1 [expr {$x1 - 0.01}] [lindex $y(strap_metal) 0] [expr {$x2 + 0.01}] [lindex $y(strap_metal) 1]
+                via1 $x1 [lindex $y(strap_via) 0] $x2 [lindex $y(strap_via) 1]
+            } else {
+                rect m1 [expr {$x1 - 0.01}] [lindex $y(strap_metal) 0] [expr {$x2 + 0.01}] \
+                    [expr {$contact_out + $side * 0.06}]
+                set x [expr {($x1 + $x2) / 2.0}]
+                rect m1 [expr {$x - 0.145}] [lindex $y(strap_metal) 0] [expr {$x + 0.145}] [lindex $y(vg_bus) 1]
+            }
+            rect pc [expr {$x1 + $inset}] $contact_in [expr {$x2 - $inset}] $contact_out
+            rect mcon [expr {$x1 + $inset}] $contact_in [expr {$x2 - $inset}] $contact_out
+        }
+    }
+}
+
 proc lna_core::draw {} {
     variable bar
     variable gap
+    variable rfin_bus
+    variable vg_bus
     if {[cellname list exists lna_core] ne "0"} {
         puts "lna_core: cell exists, not drawn again"
         return
@@ -160,106 +339,68 @@ proc lna_core::draw {} {
     set row_nf [expr {$::m0_nf + $::ma_nf}]
     set pairs [expr {$row_nf / 2}]
     set replica [replica_pairs $pairs [expr {$::ma_nf / 2}]]
+    set odd_net [expr {$::ma_nf % 2 ? "ma" : "m0"}]
 
     load lna_core
     box values 0 0 0 0
     puts "lna_core: row of $row_nf fingers, replica pairs $replica"
 
-    # Place the input row with M0 and MA on the origin
+    # Draw the input row with M0 and MA centred on the origin
     set hw0 [expr {$::m0_wf / 2.0}]
-    device XROW sky130_fd_pr__nfet_01v8 0 0 0 \
-        w $::m0_wf l $::m0_l nf $row_nf guard 0
-    lassign [fingers XROW $row_nf] xs pitch pad
-    set s0 [lindex $xs 0]
-    set sn [lindex $xs end]
-
-    # Assign stripes and gates: each pair of fingers shares a drain, and an
-    # odd finger left over sits alone at the right end
-    set drain0 {}
-    set drainA {}
-    set gate0 {}
-    set gateA {}
-    for {set p 0} {$p < $pairs} {incr p} {
-        if {$p in $replica} {
-            lappend drainA [expr {2 * $p + 1}]
-            lappend gateA [expr {2 * $p}] [expr {2 * $p + 1}]
-        } else {
-            lappend drain0 [expr {2 * $p + 1}]
-            lappend gate0 [expr {2 * $p}] [expr {2 * $p + 1}]
-        }
-    }
-    if {$row_nf % 2} {
-        set last [expr {$row_nf - 1}]
-        if {$::ma_nf % 2} {
-            lappend drainA $row_nf
-            lappend gateA $last
-        } else {
-            lappend drain0 $row_nf
-            lappend gate0 $last
-        }
-    }
-
-    # Tie the gates of each pair and widen every stripe for vias
-    bridge $xs $pad 0
-    foreach x $xs {
-        rect m1 [expr {$x - 0.13}] -$hw0 [expr {$x + 0.13}] $hw0
-    }
+    lassign [plan_row $row_nf $replica $odd_net] width stripes gates islands
+    set shift [expr {-$width / 2.0}]
+    set row_left $shift
+    set row_right [expr {$shift + $width}]
+    set drawn [draw_row $width $stripes $gates $islands]
+    set runs [gate_runs $gates]
+    strap_gates $runs $shift
+    set s0 [expr {[lindex $stripes 0 1] + $shift}]
 
     # Draw the source, D0 and DA buses over the row
-    set low [expr {-$hw0 + 0.15}]
-    set high [expr {$hw0 - 0.15}]
-    set da_low [expr {$high - 0.5}]
-    set split [expr {($low + $da_low - 0.14) / 2.0 + 0.035}]
-    set bus(src) [list $low [expr {$split - 0.07}]]
-    set bus(d0) [list [expr {$split + 0.07}] [expr {$da_low - 0.14}]]
-    set bus(da) [list $da_low $high]
-    set taps(src) {}
-    for {set k 0} {$k <= $row_nf} {incr k 2} {lappend taps(src) $k}
-    set taps(d0) $drain0
-    set taps(da) $drainA
-    set span(src) [list $s0 $sn]
-    set span(d0) [list [lindex $xs [lindex $drain0 0]] [lindex $xs [lindex $drain0 end]]]
-    set drainA [lsort -integer $drainA]
-    set span(da) [list $s0 [lindex $xs [lindex $drainA end]]]
+    set src_top [expr {-$hw0 + 0.05 + 2.0 / 3.0 * (2.0 * $hw0 - 0.94)}]
+    set bus(src) [list [expr {-$hw0 + 0.05}] $src_top]
+    set bus(d0) [list [expr {$src_top + 0.14}] [expr {$hw0 - 0.75}]]
+    set bus(da) [list [expr {$hw0 - 0.61}] [expr {$hw0 - 0.05}]]
     foreach net {src d0 da} {
+        set span($net) {}
+    }
+    foreach stripe $drawn {
+        lassign $stripe net x1 x2
         lassign $bus($net) y1 y2
-        lassign $span($net) x1 x2
-        rect m2 [expr {$x1 - 0.18}] $y1 [expr {$x2 + 0.18}] $y2
-        foreach k $taps($net) {
-            set x [lindex $xs $k]
-            via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+        via1 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
+        if {$span($net) eq ""} {
+            set span($net) [list $x1 $x2]
+        } else {
+            lset span($net) 1 $x2
         }
+    }
+    foreach net {src d0} {
+        lassign $bus($net) y1 y2
+        rect m2 {*}[lindex $span($net) 0] $y1 {*}[lindex $span($net) 1] $y2
     }
 
     # Draw the gate buses, RFIN on metal 2 and VG on metal 1 outside it
-    set rfin_out [expr {$pad + 0.725}]
-    set vg_in [expr {$pad + 0.875}]
-    set vg_out [expr {$pad + 1.275}]
-    set rfin_left [expr {$s0 - 1.28}]
-    set rfin_right [expr {$s0 - 0.48}]
-    set vg_left [expr {$sn + 0.43}]
-    set vg_right [expr {$sn + 0.93}]
-    foreach side {1 -1} parity {1 0} {
-        set m0_last -1e9
-        set ma_first 1e9
-        foreach j $gate0 {
-            if {$j % 2 != $parity} continue
-            set x [expr {([lindex $xs $j] + [lindex $xs [expr {$j + 1}]]) / 2.0}]
-            set m0_last [expr {max($m0_last, $x)}]
-            rect m1 [expr {$x - 0.145}] [expr {$side * ($pad - 0.115)}] \
-                [expr {$x + 0.145}] [expr {$side * $rfin_out}]
-            via1 [expr {$x - 0.13}] [expr {$side * ($pad + 0.095)}] \
-                [expr {$x + 0.13}] [expr {$side * ($pad + 0.515)}]
+    set rfin_in [expr {$hw0 + [lindex $rfin_bus 0]}]
+    set rfin_out [expr {$hw0 + [lindex $rfin_bus 1]}]
+    set vg_in [expr {$hw0 + [lindex $vg_bus 0]}]
+    set vg_out [expr {$hw0 + [lindex $vg_bus 1]}]
+    set rfin_right [expr {$row_left - 0.4}]
+    set rfin_left [expr {$rfin_right - 0.8}]
+    set vg_left [expr {$row_right + 0.35}]
+    set vg_right [expr {$vg_left + 0.5}]
+    set m0_last -1e9
+    set ma_first 1e9
+    foreach run $runs {
+        lassign $run net x1 x2
+        if {$net eq "m0"} {
+            set m0_last [expr {max($m0_last, $x2 + $shift + 0.07)}]
+        } else {
+            set ma_first [expr {min($ma_first, $x1 + $shift - 0.07)}]
         }
-        foreach j $gateA {
-            if {$j % 2 != $parity} continue
-            set x [expr {([lindex $xs $j] + [lindex $xs [expr {$j + 1}]]) / 2.0}]
-            set ma_first [expr {min($ma_first, $x)}]
-            rect m1 [expr {$x - 0.145}] [expr {$side * ($pad - 0.115)}] \
-                [expr {$x + 0.145}] [expr {$side * $vg_out}]
-        }
-        rect m2 $rfin_left [expr {$side * ($pad - 0.075)}] [expr {$m0_last + 0.2}] [expr {$side * $rfin_out}]
-        rect m1 [expr {$ma_first - 0.145}] [expr {$side * $vg_in}] $vg_right [expr {$side * $vg_out}]
+    }
+    foreach side {1 -1} {
+        rect m2 $rfin_left [expr {$side * $rfin_in}] $m0_last [expr {$side * $rfin_out}]
+        rect m1 $ma_first [expr {$side * $vg_in}] $vg_right [expr {$side * $vg_out}]
     }
     rect m2 $rfin_left -$rfin_out $rfin_right $rfin_out
     rect m1 $vg_left -$vg_out $vg_right $vg_out
@@ -320,37 +461,66 @@ proc lna_core::draw {} {
     tap $ring_left $ring_bottom [expr {$ring_left + $bar}] $ring_top
     tap [expr {$ring_right - $bar}] $ring_bottom $ring_right $ring_top
 
-    # Link D0 from the input row to the M1 sources
-    set lo [expr {max([lindex $span(d0) 0], [lindex $xm 0]) + 0.3}]
-    set hi [expr {min([lindex $span(d0) 1], [lindex $xm end]) - 0.3}]
-    set links 3
-    set link_width 1.6
-    for {set i 0} {$i < $links} {incr i} {
-        set x [expr {$lo + ($hi - $lo) * (2 * $i + 1) / (2.0 * $links)}]
-        set x1 [expr {$x - $link_width / 2.0}]
-        set x2 [expr {$x + $link_width / 2.0}]
-        lassign $bus(d0) y1 y2
-        rect m3 $x1 $y1 $x2 [lindex $cbus(src) 1]
-        via2 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-        lassign $cbus(src) y1 y2
-        via2 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    }
-
     # Link DA from the input row to the MAC sources
     set x [expr {([lindex $xa 0] + [lindex $xa end]) / 2.0}]
-    set x1 [expr {$x - 0.5}]
-    set x2 [expr {$x + 0.5}]
+    set da_link [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
+    lassign $da_link x1 x2
     lassign $bus(da) y1 y2
+    rect m2 [expr {min($x1, [lindex $span(da) 0])}] $y1 [expr {max($x2, [lindex $span(da) 1])}] $y2
     rect m3 $x1 $y1 $x2 [lindex $cbus(src) 1]
     via2 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     lassign $cbus(src) y1 y2
     via2 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 
-    # Run RFSRC on metal 3 over the source bus, clear of the D0 links
+    # Carry D0 on a metal 3 sheet over the upper half of the input row,
+    # through links across the gate buses and up to the M1 sources. Every
+    # stripe gets its own via stack, so the extraction spreads the current
+    # over the sheet.
+    lassign $span(d0) d0_left d0_right
+    set sheet_left [expr {$x2 + 0.45}]
+    lassign $bus(d0) y1 y2
+    rect m3 $sheet_left [expr {$y1 - 0.01}] [expr {$d0_right + 0.1}] [expr {$hw0 - 0.3}]
+    foreach stripe $drawn {
+        lassign $stripe net x1 x2
+        if {$net eq "d0" && $x1 > $sheet_left} {
+            via2 [expr {$x1 - 0.01}] [expr {$y1 + 0.06}] [expr {$x2 + 0.01}] [expr {$y2 - 0.06}]
+        }
+    }
+    set riser_left [expr {max($sheet_left, [lindex $xm 0] - 0.18)}]
+    set riser_right [expr {[lindex $xm end] + 0.18}]
+    set links 3
+    set link_width 1.0
+    set link_left [expr {$riser_left + $link_width / 2.0}]
+    set link_right [expr {min($d0_right, $riser_right) - $link_width / 2.0}]
+    for {set i 0} {$i < $links} {incr i} {
+        set x [expr {$link_left + ($link_right - $link_left) * $i / ($links - 1.0)}]
+        rect m3 [expr {$x - $link_width / 2.0}] [expr {$hw0 - 0.4}] [expr {$x + $link_width / 2.0}] [expr {$middle + $bar}]
+    }
+    rect m3 $riser_left [expr {$middle + $bar}] $riser_right [expr {$yc - 0.13}]
+    for {set k 0} {$k < [llength $xm]} {incr k 2} {
+        set x [lindex $xm $k]
+        if {$x - 0.14 > $riser_left} {
+            via2 [expr {$x - 0.14}] [expr {[lindex $cbus(src) 0] + 0.06}] [expr {$x + 0.14}] [expr {$yc - 0.2}]
+        }
+    }
+
+    # Run RFSRC from the left edge over the lower half of the row on metal 3
+    # and metal 4. The sheets stop 0.3 um inside the diffusion edge to keep
+    # their fringe off the gate straps.
     lassign $bus(src) y1 y2
-    set rfsrc [list $y1 [expr {$y2 - 0.2}]]
-    rect m3 [expr {$ring_left - 0.5}] [lindex $rfsrc 0] [expr {$sn + 0.18}] [lindex $rfsrc 1]
-    via2 [expr {$s0 - 0.1}] [expr {$y1 + 0.07}] [expr {$sn + 0.1}] [expr {$y2 - 0.27}]
+    set rfsrc [list [expr {-$rfin_in + 0.37}] [expr {$y2 - 0.17}]]
+    lassign $span(src) src_left src_right
+    set sheet_bottom [expr {-$hw0 + 0.3}]
+    rect m3 $ring_left $sheet_bottom [expr {$src_right + 0.1}] [lindex $rfsrc 1]
+    rect m4 $ring_left $sheet_bottom [expr {$src_right + 0.1}] [lindex $rfsrc 1]
+    foreach stripe $drawn {
+        lassign $stripe net x1 x2
+        if {$net eq "src"} {
+            via2 [expr {$x1 - 0.03}] [expr {$y1 + 0.06}] [expr {$x2 + 0.03}] [expr {$y2 - 0.24}]
+            via3 [expr {$x1 - 0.03}] [expr {$y1 + 0.06}] [expr {$x2 + 0.03}] [expr {$y2 - 0.24}]
+        }
+    }
+    via3 [expr {$ring_left + 0.05}] [expr {$sheet_bottom + 0.05}] [expr {$row_left - 0.1}] [expr {[lindex $rfsrc 1] - 0.05}]
 
     # Place RD beside the cascode row, its tap ring against the main ring
     set rd_name sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $::rd_w]]
@@ -363,10 +533,16 @@ proc lna_core::draw {} {
     set head [expr {$::rd_l / 2.0 + 1.0}]
     set edge [expr {$::rd_w / 2.0 - 0.2}]
 
-    # Connect the M1 drain bus to the upper end of RD
+    # Connect the M1 drain bus to the upper end of RD, doubled on metal 3
     lassign $cbus(drn) y1 y2
     rect m2 [lindex $xm 1] $y1 [expr {$xrd + $edge}] $y2
     via1 [expr {$xrd - $edge}] [expr {$yc + $head - 0.9}] [expr {$xrd + $edge}] [expr {$yc + $head + 0.9}]
+    rect m3 [expr {[lindex $xm 1] - 0.21}] [expr {$yc + 0.27}] [expr {$xrd + $edge}] [expr {$y2 + 0.01}]
+    for {set k 1} {$k < [llength $xm]} {incr k 2} {
+        set x [lindex $xm $k]
+        via2 [expr {$x - 0.14}] [expr {$yc + 0.34}] [expr {$x + 0.14}] [expr {$y2 - 0.06}]
+    }
+    via2 [expr {$xrd - $edge + 0.07}] [expr {$yc + 0.34}] [expr {$xrd + $edge - 0.07}] [expr {$ring_top - 0.06}]
 
     # Connect VDD to the lower end of RD
     via1 [expr {$xrd - $edge}] [expr {$yc - $head - 0.9}] [expr {$xrd + $edge}] [expr {$yc - $head + 0.9}]
@@ -399,15 +575,27 @@ proc lna_core::draw {} {
     tap [expr {$xrb - [lindex $ring_half 0]}] [expr {$rail_top - $bar}] \
         [expr {$xrb + [lindex $ring_half 0]}] $rail_top [expr {$bar + 0.2}]
 
+    # Strap the rail to the ring in metal 1 over both sides of the RB tap
+    # ring. Through that ring's local interconnect alone the main ring sits
+    # tens of ohms from the VSS pin.
+    set outer [expr {$xrb - [lindex $ring_half 0]}]
+    set inner [expr {max($outer + 0.3, min($ring_left + 0.2, $xrb - $rb_head - 1.05))}]
+    rect m1 $outer [expr {$rail_top - $bar}] $inner [expr {$ring_bottom + $bar}]
+    set outer [expr {$xrb + [lindex $ring_half 0]}]
+    rect m1 [expr {$outer - 0.3}] [expr {$rail_top - $bar}] $outer [expr {$ring_bottom + $bar}]
+
     # Label the pins at the cell edges
     select top cell
     set saved [units]
     units microns
     lassign [box values] left bottom right top
     units {*}$saved
-    pin RFIN 1 m2 $left [expr {-$rfin_out}] $rfin_right [expr {-$pad + 0.075}]
-    pin RFSRC 2 m3 $left [lindex $rfsrc 0] $rfin_left [lindex $rfsrc 1]
-    pin RFOUT 3 m2 [expr {$xrd - $edge}] [lindex $cbus(drn) 0] $right [lindex $cbus(drn) 1]
+    pin RFIN 1 m2 $left -$rfin_out $rfin_right -$rfin_in
+    pin RFSRC 2 m3 $left [lindex $rfsrc 0] $ring_left [lindex $rfsrc 1]
+    # Label RFOUT on a strip at the edge clear of vias. Over the vias Magic
+    # shrank the label, and lna_top then found it off the right side.
+    rect m2 [expr {$xrd - $edge}] [lindex $cbus(drn) 0] $right $top
+    pin RFOUT 3 m2 [expr {$right - 0.4}] [lindex $cbus(drn) 0] $right $top
     pin VG 4 m2 [expr {$xvg}] -$vg_out $right -$vg_in
     pin VCAS 5 m2 $left [expr {$yc - 0.3}] [expr {$vcas_left + 0.5}] [expr {$yc + 0.3}]
     via1 [expr {$vcas_left + 0.12}] [expr {$yc - 0.25}] [expr {$vcas_left + 0.38}] [expr {$yc + 0.25}]
