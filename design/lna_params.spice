@@ -26,10 +26,10 @@
 .param rb_l = 19
 
 * Band switch
-.param cf_w = 8.16
-.param cf_l = 8.16
-.param cx_w = 11.76
-.param cx_l = 11.76
+.param cf_w = 7.9
+.param cf_l = 7.9
+.param cx_w = 11.84
+.param cx_l = 11.84
 .param msw_l = 0.15
 .param msw_nf = 24
 .param msw_w = 72

@@ -26,10 +26,10 @@ set rb_w 0.35
 set rb_l 19
 
 # Band switch
-set cf_w 8.16
-set cf_l 8.16
-set cx_w 11.76
-set cx_l 11.76
+set cf_w 7.9
+set cf_l 7.9
+set cx_w 11.84
+set cx_l 11.84
 set msw_l 0.15
 set msw_nf 24
 set msw_w 72

@@ -36,7 +36,8 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The servo holds gm, so the current rises at ss and 85 C, to about 8 mA for a 55 um M0.
      - serious
      - M0 is sized at ss, 85 C (108 um), and both supply rows are budgeted there.
-     - ``supply_dect`` and ``supply_bt`` in ``signoff run``, at a fixed VG until the servo exists.
+     - ``supply_dect`` and ``supply_bt`` in ``signoff run`` at tt, ss and ff, at a fixed VG until the
+       servo exists.
    * - 5
      - The mismatch budget was set in DECT mode with the single-device AVT.
      - serious
@@ -95,7 +96,10 @@ yet says so and names the build step that will cover it, and its item stands in 
        85 C that source is 1.235 times too noisy, so a DECT reading of 3.9 dB is really 4.5 dB against
        the 4 dB limit.
      - serious
-     - Both noise benches must hold the 50 ohm source resistor at 290 K (16.85 C) at every corner and
-       compute NF from it. The noise figure check gets a matched-pad case at 85 C that must read 3.49 dB.
-     - Not yet covered: the noise benches are build step 4. The rule stands in the pending row of
-       ``nf_dect`` and ``nf_bt``.
+     - The source resistor of ``noise_dect`` and ``noise_bt`` is noiseless in the run, and
+       ``benches/nf.tcl`` adds the noise of 50 ohm at 290 K to the input-referred noise, so
+       F = 1 + v_n^2 / (4 k 290 K 50 ohm) at every corner. A resistor's instance temperature was not
+       used, because in ngspice 45 with the kit's spinit a resistor given temp=16.85 showed the noise of
+       about 317 K in a pad run.
+     - ``tests/nf.test``: a matched 3 dB pad reads 3.00 dB at 16.85 C and 3.48 dB at 85 C
+       (1 + 0.995 x 358.15 / 290 by hand), where the old convention would read 3.0 dB.

@@ -44,8 +44,8 @@ The cascode M1 has the same size as M0, and MAC the same as MA.
 ## Band switch
 
 The MiM capacitor cap_mim_m3_1 gave 206 fF for 10 x 10 um and 812 fF for 20 x 20 um, about 2.0 fF/um^2
-plus 0.15 fF/um of edge. The switch MSW (24 um, L = 0.15 um) has an on-resistance of 38 ohm at
-VGS = 1.8 V and an off capacitance of 17 fF at 2.4 GHz.
+plus 0.15 fF/um of edge. A first switch MSW of 24 um (L = 0.15 um) has an on-resistance of 38 ohm
+at VGS = 1.8 V and an off capacitance of 17 fF at 2.4 GHz.
 
 | Part | Sum | Size |
 |---|---|---|
@@ -53,13 +53,14 @@ VGS = 1.8 V and an off capacitance of 17 fF at 2.4 GHz.
 | CX | 530 fF - 332 fF + about 20 fF (the off path it replaces) = 218 fF | 10.3 x 10.3 um |
 
 w CX Ron is about 0.1 at 1.9 GHz. RP (20 kohm) holds the CX bottom plate at VSS when the switch is off.
+The CF and CX of this table were the starting point only; the sizes in use come from the trim below.
 
 ## Load and bias
 
 RD is res_high_po 2.85 x 1.0 um, about 257 ohm. With Gm = 1 / (w0 Ls) when matched (63 mS in DECT,
 50 mS in Bluetooth) and about 180 fF at RFOUT, the voltage gain from the input port is about 24 dB in
 DECT mode and 21 dB in Bluetooth mode, against limits of 15 and 10 dB. The gate bias resistor RB is
-20 kohm. The VCAS divider (14.9 and 29.9 kohm) sets VCAS = 0.667 VDD, 1.2 V at 1.8 V, and draws 40 uA.
+20 kohm. The VCAS divider (11.2 and 33.8 kohm) sets VCAS = 0.75 VDD, 1.35 V at 1.8 V, and draws 40 uA.
 
 ## Bench parts
 
@@ -70,3 +71,17 @@ DECT mode and 21 dB in Bluetooth mode, against limits of 15 and 10 dB. The gate 
 | Cin, Q = 20 | 10 pF | 0.42 ohm | 0.33 ohm |
 
 Cin is about 19 times the DECT total of 530 fF.
+
+## Changes made in simulation
+
+These changes were made by hand in ngspice runs through `signoff sim` on the extracted `lna_top`
+(capacitance only), with the sizes of the table typed into both parameter files.
+
+| Change | Reason | Run that showed it |
+|---|---|---|
+| VCAS from 0.667 VDD to 0.75 VDD | At ss, 85 C and 1.62 V, M0 left saturation before gm reached 20 mS: raising VG from 0.87 to 0.90 V lowered gm from 17.5 to 17.1 mS with VCAS at 1.08 V. With VCAS at 1.215 V the target is reached at VG = 0.864 V. | `gm_dect` at ss with VG stepped |
+| MSW from 24 um to 72 um (24 fingers of 3 um) | A noise breakdown of `noise_dect` at ss with gm held at 20 mS gave the switch about 18 % of the output noise. On the schematic, NF at tt fell from 3.22 to 2.93 dB. | `.noise` with per-device output in the run folder of `noise_dect`, and `noise_dect --schematic` at tt for 24, 48, 72 and 96 um |
+| VG 0.8212 V (DECT) and 0.7645 V (Bluetooth) | The gm figure is the AC drain current over the gate-source voltage, which reads 8 % below the device gm of M0 at the first VG because of M0's output conductance through the cascode. VG now gives gm_error_pct within 0.1 % at tt. | `gm_dect` and `gm_bt` at tt |
+| CF 7.9 um and CX 11.84 um (W = L) | The extracted block adds the MiM plate fringe and wiring to RFIN and to the CX bottom plate, and the wider switch adds off capacitance, so the Bluetooth minimum sat at 2.31 GHz. With these sizes the minima sit at 1897.5 MHz (-21.7 dB) and 2395 MHz (-25.7 dB). | a 281-point .sp sweep from 1.8 to 2.5 GHz at tt, in a scratch copy of `sparam_dect` and `sparam_bt` |
+
+`oroma trim` will make the last of these steps once it exists.
