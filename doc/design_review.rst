@@ -103,3 +103,28 @@ yet says so and names the build step that will cover it, and its item stands in 
        about 317 K in a pad run.
      - ``tests/nf.test``: a matched 3 dB pad reads 3.00 dB at 16.85 C and 3.48 dB at 85 C
        (1 + 0.995 x 358.15 / 290 by hand), where the old convention would read 3.0 dB.
+   * - 16
+     - Sign-off extracts capacitance only. With ``parasitics = "rc"`` on ``lna_top`` the first core
+       layout read gm_error_pct -8.0 % and nf_max_db 3.69 dB at tt in DECT mode, against 0.02 % and
+       3.16 dB with capacitance only, from about 1.7 ohm in the M0 source path and 24 ohm to the gates.
+     - serious
+     - The core layout gives every finger pair its own source stripe and via stack and contacts every
+       gate at both ends, which brought the rc figures to -5.0 % and 3.67 dB. The rest is the diffusion
+       contacts and finger poly as Magic models them. Sign-off stays on capacitance only, because a
+       two-tone transient on the rc netlist ran for more than 15 minutes.
+     - Not covered in CI: ``signoff sim`` of ``gm_dect`` and ``noise_dect`` with ``parasitics = "rc"``
+       in a scratch copy. The item stands in ``signoff/pending``.
+   * - 17
+     - With VCAS at 0.667 VDD, M0 leaves saturation at ss, 85 C and 1.62 V before gm reaches 20 mS, so
+       no VG, and so no servo, can hold the DECT target there (17.5 mS at most in VG steps of 0.833, 0.87
+       and 0.90 V).
+     - serious
+     - VCAS is 0.75 VDD.
+     - ``gm_dect`` at ss with VG raised by hand reaches 20 mS at 0.864 V (``doc/first_sizing.md``).
+       The crossing runs of the servo (build step 8) will cover it in CI.
+   * - 18
+     - The first 24 um switch put 38 ohm in series with CX and gave about 18 % of the output noise at ss,
+       where the plan expected about 0.2 dB.
+     - moderate
+     - MSW is 72 um, which took the schematic's NF at tt from 3.22 to 2.93 dB.
+     - ``noise_dect`` and ``noise_bt`` in ``signoff run``.
