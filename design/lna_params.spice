@@ -38,8 +38,8 @@
 
 * Cascode bias divider and bypass capacitors (lna_top)
 .param rcas_w = 0.35
-.param rcas_top_l = 10.3
-.param rcas_bot_l = 32.9
+.param rcas_top_l = 9.42
+.param rcas_bot_l = 33.79
 .param cbyp_w = 20
 .param cbyp_l = 20
 .param ccas_n = 1
@@ -62,5 +62,5 @@
 .param cblock_out = 1n
 
 * Gate bias that stands in for the servo until lna_servo exists
-.param vg_dect = 0.8212
-.param vg_bt = 0.7645
+.param vg_dect = 0.8187
+.param vg_bt = 0.7626

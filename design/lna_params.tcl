@@ -38,8 +38,8 @@ set rp_l 19
 
 # Cascode bias divider and bypass capacitors (lna_top)
 set rcas_w 0.35
-set rcas_top_l 10.3
-set rcas_bot_l 32.9
+set rcas_top_l 9.42
+set rcas_bot_l 33.79
 set cbyp_w 20
 set cbyp_l 20
 set ccas_n 1

@@ -60,7 +60,7 @@ The CF and CX of this table were the starting point only; the sizes in use come 
 RD is res_high_po 2.85 x 1.0 um, about 257 ohm. With Gm = 1 / (w0 Ls) when matched (63 mS in DECT,
 50 mS in Bluetooth) and about 180 fF at RFOUT, the voltage gain from the input port is about 24 dB in
 DECT mode and 21 dB in Bluetooth mode, against limits of 15 and 10 dB. The gate bias resistor RB is
-20 kohm. The VCAS divider (11.2 and 33.8 kohm) sets VCAS = 0.75 VDD, 1.35 V at 1.8 V, and draws 40 uA.
+20 kohm. The VCAS divider (10.4 and 34.7 kohm) sets VCAS = 0.77 VDD, 1.39 V at 1.8 V, and draws 40 uA.
 
 ## Bench parts
 
@@ -81,7 +81,8 @@ These changes were made by hand in ngspice runs through `signoff sim` on the ext
 |---|---|---|
 | VCAS from 0.667 VDD to 0.75 VDD | At ss, 85 C and 1.62 V, M0 left saturation before gm reached 20 mS: raising VG from 0.87 to 0.90 V lowered gm from 17.5 to 17.1 mS with VCAS at 1.08 V. With VCAS at 1.215 V the target is reached at VG = 0.864 V. | `gm_dect` at ss with VG stepped |
 | MSW from 24 um to 72 um (24 fingers of 3 um) | A noise breakdown of `noise_dect` at ss with gm held at 20 mS gave the switch about 18 % of the output noise. On the schematic, NF at tt fell from 3.22 to 2.93 dB. | `.noise` with per-device output in the run folder of `noise_dect`, and `noise_dect --schematic` at tt for 24, 48, 72 and 96 um |
-| VG 0.8212 V (DECT) and 0.7645 V (Bluetooth) | The gm figure is the AC drain current over the gate-source voltage, which reads 8 % below the device gm of M0 at the first VG because of M0's output conductance through the cascode. VG now gives gm_error_pct within 0.1 % at tt. | `gm_dect` and `gm_bt` at tt |
+| VCAS from 0.75 VDD to 0.77 VDD | At ss, 1.62 V and 85 C, with gm held by hand at 20 mS and a one-tone input of -20 dBm, M0 kept 63 mV and M1 136 mV above saturation. The higher VCAS shares the margin more evenly. | one-tone transient of `p1db_dect` on the schematic, with vds - vdsat of M0 and M1 at the worst instant |
+| VG 0.8187 V (DECT) and 0.7626 V (Bluetooth) | The gm figure is the AC drain current over the gate-source voltage, which reads 8 % below the device gm of M0 at the first VG because of M0's output conductance through the cascode. VG now gives gm_error_pct within 0.13 % at tt. | `gm_dect` and `gm_bt` at tt |
 | CF 7.9 um and CX 11.84 um (W = L) | The extracted block adds the MiM plate fringe and wiring to RFIN and to the CX bottom plate, and the wider switch adds off capacitance, so the Bluetooth minimum sat at 2.31 GHz. With these sizes the minima sit at 1897.5 MHz (-21.7 dB) and 2395 MHz (-25.7 dB). | a 281-point .sp sweep from 1.8 to 2.5 GHz at tt, in a scratch copy of `sparam_dect` and `sparam_bt` |
 
 `oroma trim` will make the last of these steps once it exists.
