@@ -77,14 +77,20 @@ proc drawing::draw_top {x0 y0} {
     lassign $pin(bbox) - core_x1 core_y1 core_x2 core_y2
     set row_top [expr {max($sw_y2, $core_y2)}]
 
-    # join RFSRC on metal 3
-    lassign $pin(RFSRC) - - y1 - y2
-    set y1 [expr {max($y1, $exit_y1)}]
-    set y2 [expr {min($y2, $exit_y2)}]
-    if {$y2 - $y1 < 0.5} {
-        error "lna_top: RFSRC exit and core pin do not overlap"
-    }
-    set rfsrc_bridge [list [expr {$sw_x2 - 0.5}] $y1 [expr {$core_x1 + 0.3}] $y2]
+    # Join RFSRC on metal 3 as wide as the narrower end. Where the pin and the
+    # exit are not level, the bridge jogs at the switch edge, clear of the RFIN
+    # via stack at the core edge.
+    lassign $pin(RFSRC) - - pin_y1 - pin_y2
+    set bridge_width [expr {min($exit_y2 - $exit_y1, $pin_y2 - $pin_y1)}]
+    set pin_low [expr {min(max($exit_y1, $pin_y1), $pin_y2 - $bridge_width)}]
+    set exit_low [expr {min(max($pin_low, $exit_y1), $exit_y2 - $bridge_width)}]
+    set jog_x1 $sw_x2
+    set jog_x2 [expr {$jog_x1 + min($bridge_width, 1.5)}]
+    set jog_y1 [expr {min($pin_low, $exit_low)}]
+    set jog_y2 [expr {max($pin_low, $exit_low) + $bridge_width}]
+    rect m3 [expr {$sw_x2 - 0.5}] $exit_low $jog_x2 [expr {$exit_low + $bridge_width}]
+    rect m3 $jog_x1 $jog_y1 $jog_x2 $jog_y2
+    set rfsrc_bridge [list $jog_x1 $pin_low [expr {$core_x1 + 0.3}] [expr {$pin_low + $bridge_width}]]
     rect m3 {*}$rfsrc_bridge
 
     # lift RFIN to metal 4 at the core pin and run it to the switch exit
@@ -291,8 +297,11 @@ proc drawing::draw_top {x0 y0} {
     stack $layer m4 [expr {$vdd_track_x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$vdd_track_x2 - 0.1}] [expr {$y2 - 0.1}]
     rect m4 $vdd_track_x1 $y1 $right_edge $y2
     set vdd_pin [list [expr {$right_edge - 1.0}] $y1 $right_edge $y2]
+    # Drop the track to the upper plate strap and run the strap out to it,
+    # because a core wider than the bank puts the track past the plate.
     lassign $plate(xcdd1) cdd_x1 - cdd_x2 cdd_y2
-    rect m4 $vdd_track_x1 [expr {$cdd_y2 - 1.0}] $vdd_track_x2 $y2
+    rect m4 $vdd_track_x1 [expr {$upper_ym - 2.0}] $vdd_track_x2 $y2
+    rect m4 $cdd_x2 [expr {$upper_ym - 2.0}] $vdd_track_x2 [expr {$upper_ym + 2.0}]
     lassign $rct_vdd x1 y1 x2 y2
     rect m4 $x1 $y1 $vdd_track_x2 $y2
 

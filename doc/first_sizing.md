@@ -81,7 +81,7 @@ These changes were made by hand in ngspice runs through `signoff sim` on the ext
 |---|---|---|
 | VCAS from 0.667 VDD to 0.75 VDD | At ss, 85 C and 1.62 V, M0 left saturation before gm reached 20 mS: raising VG from 0.87 to 0.90 V lowered gm from 17.5 to 17.1 mS with VCAS at 1.08 V. With VCAS at 1.215 V the target is reached at VG = 0.864 V. | `gm_dect` at ss with VG stepped |
 | MSW from 24 um to 72 um (24 fingers of 3 um) | A noise breakdown of `noise_dect` at ss with gm held at 20 mS gave the switch about 18 % of the output noise. On the schematic, NF at tt fell from 3.22 to 2.93 dB. | `.noise` with per-device output in the run folder of `noise_dect`, and `noise_dect --schematic` at tt for 24, 48, 72 and 96 um |
-| VCAS from 0.75 VDD to 0.77 VDD | At ss, 1.62 V and 85 C, with gm held by hand at 20 mS and a one-tone input of -20 dBm, M0 kept 63 mV and M1 136 mV above saturation. The higher VCAS shares the margin more evenly. | one-tone transient of `p1db_dect` on the schematic, with vds - vdsat of M0 and M1 at the worst instant |
+| VCAS from 0.75 VDD to 0.77 VDD | At ss, 1.62 V and 85 C, with gm held by hand at 20 mS and a one-tone input of -20 dBm, M0 kept 63 mV and M1 136 mV above saturation. A higher VCAS moves margin from M1 to M0, and 0.77 VDD was estimated by hand to leave about 100 mV on each. The margins at 0.77 VDD were not simulated. | one-tone transient of `p1db_dect` on the schematic, with vds - vdsat of M0 and M1 at the worst instant |
 | VG 0.8187 V (DECT) and 0.7626 V (Bluetooth) | The gm figure is the AC drain current over the gate-source voltage, which reads 8 % below the device gm of M0 at the first VG because of M0's output conductance through the cascode. VG now gives gm_error_pct within 0.13 % at tt. | `gm_dect` and `gm_bt` at tt |
 | CF 7.9 um and CX 11.84 um (W = L) | The extracted block adds the MiM plate fringe and wiring to RFIN and to the CX bottom plate, and the wider switch adds off capacitance, so the Bluetooth minimum sat at 2.31 GHz. With these sizes the minima sit at 1897.5 MHz (-21.7 dB) and 2395 MHz (-25.7 dB). | a 281-point .sp sweep from 1.8 to 2.5 GHz at tt, in a scratch copy of `sparam_dect` and `sparam_bt` |
 
