@@ -27,11 +27,12 @@ let s11_centre_db = s11_db[20]
 let s11_max_db = vecmax(s11_db)
 print s11_centre_db s11_max_db
 
-* sweep the stability from 0.1 to 10 GHz
+* sweep the stability from 0.1 to 10 GHz, where k > 1 with |delta| < 1 is unconditional
 sp dec 100 0.1g 10g
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
 let k_min = vecmin(k)
-print k_min
+let delta_max = vecmax(mag(delta))
+print k_min delta_max
 .endc
 .end
