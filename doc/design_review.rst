@@ -3,7 +3,9 @@ Design review
 
 Each row is a fault that was found in the plan, with the case that shows it, its severity, the change
 that answers it and the test or run that covers it. Rows 1 to 14 are the findings of the first review of
-the architecture. Row 15 and later come from the second review of the plan. A row whose part is not built
+the architecture and row 15 comes from the second review of the plan. Rows 16 to 18 were found in
+simulation of the first layout, and rows 19 to 25 in a review of the built core, switch and benches by a
+reviewer who had no part in them, with the requirements and the plan. A row whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -128,3 +130,53 @@ yet says so and names the build step that will cover it, and its item stands in 
      - moderate
      - MSW is 72 um, which took the schematic's NF at tt from 3.22 to 2.93 dB.
      - ``noise_dect`` and ``noise_bt`` in ``signoff run``.
+   * - 19
+     - The gate resistance of M0 is simulated by nothing: the kit models set rgatemod = 0 and the
+       extraction has no resistance under a gate. By hand, 24 fingers of 4.5 um fed from both ends give
+       about 5 ohm, and 5 ohm put between Lg and RFIN in a copy of the ``noise_dect`` deck raised NF at
+       tt from 3.18 to 3.55 dB.
+     - serious
+     - Narrower fingers of M0 (2.25 um gives about 1.25 ohm) and the gate resistance in the solver's
+       noise budget. Not made yet, so the sign-off NF is optimistic by about 0.37 dB.
+     - Not covered: the item stands in ``signoff/pending``.
+   * - 20
+     - At ss, 1.62 V and 85 C, with gm held by hand at 20 mS, M0 and M1 leave saturation at the block's
+       own P1dB (-15.6 dBm on the schematic: M1 -41 mV and M0 -9 mV at the worst instant), while both
+       keep 63 to 136 mV at -20 dBm.
+     - moderate
+     - VCAS was raised from 0.75 to 0.77 VDD. Which P1dB level the 50 mV rule of the plan means is left
+       to the solver, which must print the margin from a transient.
+     - Not yet covered: build step 3 and the crossing runs of build step 8.
+   * - 21
+     - The Bluetooth supply budget is thinner than planned. At ss, 85 C and 1.8 V with gm held, the core
+       and replica draw 1.378 mA, so branch B and 0.1 mA of op-amp make about 1.82 mA against 2 mA
+       (1.93 mA at gm +5 %).
+     - moderate
+     - ``oroma servo`` must budget from the bench gm, which reads about 8 % below M0's device gm, and
+       study N = 4.
+     - Not yet covered: build step 5. ``supply_bt`` runs in every ``signoff run``.
+   * - 22
+     - The bench gm peaks at 22.5 mS at ss and 1.62 V (VG = 0.92 V), 12.5 % above its target, and then
+       falls as M1 nears triode. MAC holds the replica's drain, so the servo would not see M0 stop
+       tracking N gm_A for VG above about 0.88 V.
+     - minor
+     - The start-up and crossing benches must cover a VG overshoot.
+     - Not yet covered: build steps 5 and 8.
+   * - 23
+     - Of the switch's off capacitance, 37 fF at tt goes from RFIN to VSS, not across Cgs (148 fF from
+       RFIN to RFSRC), which is 11 % of the 332 fF Bluetooth total.
+     - minor
+     - The solver must model the shunt to ground apart from the gate-source total.
+     - Not yet covered: build step 3.
+   * - 24
+     - The schematic netlists carry no ad, as, pd or ps, so ``--schematic`` runs have little junction
+       capacitance (3.1 fF cdd on the off switch), and first sizing runs on the schematic were optimistic.
+     - minor
+     - None yet. Sign-off and every trim in ``doc/first_sizing.md`` after the first used the extracted
+       netlist.
+     - Not covered.
+   * - 25
+     - Rollett k alone does not show unconditional stability.
+     - minor
+     - ``sparam_dect`` and ``sparam_bt`` also print delta_max, the largest |S11 S22 - S12 S21|.
+     - ``signoff run``: 0.75 and 0.76 at tt, 0.69 and 0.70 at ff, with k at least 5.3.
