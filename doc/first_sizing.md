@@ -86,3 +86,35 @@ These changes were made by hand in ngspice runs through `signoff sim` on the ext
 | CF 7.9 um and CX 11.84 um (W = L) | The extracted block adds the MiM plate fringe and wiring to RFIN and to the CX bottom plate, and the wider switch adds off capacitance, so the Bluetooth minimum sat at 2.31 GHz. With these sizes the minima sit at 1897.5 MHz (-21.7 dB) and 2395 MHz (-25.7 dB). | a 281-point .sp sweep from 1.8 to 2.5 GHz at tt, in a scratch copy of `sparam_dect` and `sparam_bt` |
 
 `oroma trim` will make the last of these steps once it exists.
+
+## Figures of the extracted block
+
+These figures come from `signoff run signoff/lna.toml` on commit b0db760 (2026-12-23), on the
+extracted `lna_top` with capacitance only, VG fixed at 0.8187 V (DECT) and 0.7626 V (Bluetooth). The
+limits are those of `signoff/lna.limits.toml`, and every figure that misses its limit stands in
+`signoff/pending` with its reason.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| s11_dect (dB) | -21.08 | -15.05 | -9.61 | at most -10 |
+| s11_bt (dB) | -24.13 | -16.37 | -10.16 | at most -10 |
+| gain_dect (dB) | 19.73 | 18.73 | 20.39 | at least 15 |
+| gain_bt (dB) | 17.78 | 16.71 | 19.48 | at least 10 |
+| nf_dect (dB) | 3.18 | 4.56 | 2.02 | at most 4 |
+| nf_bt (dB) | 3.30 | 4.48 | 2.09 | at most 5 |
+| iip3_dect (dBm) | -1.99 | -2.32 | -2.65 | at least -10 |
+| iip3_bt (dBm) | 2.73 | -5.03 | -5.99 | at least -10 |
+| idd_dect at 1.8 V (mA) | 2.44 | 2.08 | 4.09 | at most 5 |
+| idd_bt at 1.8 V (mA) | 1.26 | 1.09 | 2.18 | at most 2 |
+| gm_dect (%) | -0.08 | -20.3 | +72.3 | within 5 |
+| gm_bt (%) | 0.13 | -21.6 | +102.2 | within 5 |
+| p1db_dect (dBm, stretch) | -12.28 | -12.69 | -13.76 | at least -20 |
+| p1db_bt (dBm, stretch) | -9.04 | -9.10 | -14.06 | at least -20 |
+| k_dect (stretch) | 10.2 | 14.4 | 5.3 | above 1 |
+| k_bt (stretch) | 13.8 | 18.1 | 7.9 | above 1 |
+
+The ss and ff columns show a block whose gm is not held, because the servo is not built. With VG set by
+hand to hold the DECT gm at ss, NF read 4.16 dB, so the noise row needs more than the servo. The 40-sample
+mismatch rows pass at tt with the ideal VG source (gm_dect -3.05 to +2.99 %, gm_bt -4.23 to +4.90 % as
+mean minus and plus three sigma); they measure M0 alone until the servo exists. In an earlier run on a
+stale layout gm_bt_mc read -5.81 %, so that row is marginal.
