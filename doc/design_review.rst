@@ -87,7 +87,9 @@ yet says so and names the build step that will cover it, and its item stands in 
      - With the servo holding gm, halving the input width moves the gain by only 0.4 to 0.7 dB.
      - moderate
      - input_w_half_gain runs at every corner, and S11 catches the same patch.
-     - Not yet covered: build step 6.
+     - The faults input_w_half_gain and input_w_half_s11 run in every ``signoff run``. Even at a fixed
+       VG the gain row is not caught (17.30, 16.02 and 17.08 dB at tt, ss and ff), and s11_dect moves
+       only to -16 dB, so both stand in ``signoff/pending`` with their figures.
    * - 14
      - At ss, -40 C and 1.62 V the pfet drain falls to about 0.35 V, below the op-amp input range.
      - moderate
