@@ -1,0 +1,4 @@
+# No corner at all
+kind = "analog"
+[[spec]]
+name = "gain"
