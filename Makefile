@@ -9,7 +9,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all design netlists layout signoff test clean
+TABLES := $(shell tclsh oroma/oroma.tcl characterise --list)
+GMID := $(TABLES:%=tests/cases/gmid/%.tsv)
+
+.PHONY: all design netlists layout signoff test clean tables FORCE
 
 all: netlists layout
 
@@ -35,6 +38,18 @@ signoff: netlists layout
 
 test: netlists layout
 	tclsh tests/run.tcl
+
+# Characterise the devices and fit their mismatch; every run remakes the committed tables
+tables: $(GMID) tests/cases/mismatch/avt.tsv
+
+tests/cases/gmid/%.tsv: FORCE
+	tclsh oroma/oroma.tcl characterise $(word 1,$(subst _, ,$*))_$(word 2,$(subst _, ,$*)) \
+		$(word 3,$(subst _, ,$*)) $(subst m,-,$(word 4,$(subst _, ,$*)))
+
+tests/cases/mismatch/avt.tsv: FORCE
+	tclsh oroma/oroma.tcl fit-avt
+
+FORCE:
 
 clean:
 	rm -rf build

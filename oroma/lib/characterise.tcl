@@ -1,0 +1,156 @@
+# Device tables
+
+namespace eval characterise {
+    variable devices {nfet_01v8 pfet_01v8}
+    variable lengths {0.15 0.18 0.25 0.5 1}
+    variable finger_width 2.5
+    variable frequency 1e6
+    variable columns {l vds vgs id_w gm_id ft cgg_w gds_id}
+}
+
+# Give the bias steps of the tables
+proc characterise::grid {} {
+    variable lengths
+    set vds {}
+    for {set step 1} {$step <= 10} {incr step} {
+        lappend vds [format %.3g [expr {$step * 0.1}]]
+    }
+    set vgs {}
+    for {set step 8} {$step <= 72} {incr step} {
+        lappend vgs [format %.4g [expr {$step * 0.025}]]
+    }
+    return [dict create l $lengths vds $vds vgs $vgs]
+}
+
+# Name a table by device, process and temperature
+proc characterise::stem {device process temp} {
+    return [format "%s_%s_%s" $device $process [string map {- m} $temp]]
+}
+
+# Write the deck that biases one device for every point of the grid, with the gate or the drain driven
+proc characterise::deck {device process temp driven} {
+    variable finger_width
+    variable frequency
+    set grid [grid]
+    set sign [expr {$device eq "pfet_01v8" ? -1 : 1}]
+    set gate_ac [expr {$driven eq "gate" ? "ac 1" : "ac 0"}]
+    set drain_ac [expr {$driven eq "drain" ? "ac 1" : "ac 0"}]
+
+    # Lower gmin, because 1e-12 S across the junctions hides the subthreshold current of a cold pfet
+    set lines [list "* $device at $process and $temp C, $driven driven" \
+        ".lib [spice::kit_library] $process" ".temp $temp" ".option gmin=1e-15"]
+    set index 0
+    foreach l [dict get $grid l] {
+        foreach vds [dict get $grid vds] {
+            foreach vgs [dict get $grid vgs] {
+                lappend lines \
+                    "Vg$index g$index 0 dc [expr {$sign * $vgs}] $gate_ac" \
+                    "Vd$index d$index 0 dc [expr {$sign * $vds}] $drain_ac" \
+                    "X$index d$index g$index 0 0 sky130_fd_pr__$device l=$l w=$finger_width nf=1"
+                incr index
+            }
+        }
+    }
+    lappend lines ".control" "set filetype=ascii"
+    if {$driven eq "gate"} {
+        lappend lines "op" "write gate_op.raw"
+    }
+    lappend lines "ac lin 1 $frequency $frequency" "write ${driven}_ac.raw" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Read the one point of a raw file into a dict by variable name
+proc characterise::point {path} {
+    set raw [spice::read_raw $path]
+    if {[llength [dict get $raw points]] != 1} {
+        error "$path: expected one point, found [llength [dict get $raw points]]"
+    }
+    set values [dict create]
+    foreach name [dict get $raw names] value [lindex [dict get $raw points] 0] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Give one current of a point dict
+proc characterise::current {values source path} {
+    if {![dict exists $values i($source)]} {
+        error "$path: i($source) missing"
+    }
+    return [dict get $values i($source)]
+}
+
+# Turn the raw files into table rows
+proc characterise::rows {folder} {
+    variable finger_width
+    variable frequency
+    set grid [grid]
+    set op [point [file join $folder gate_op.raw]]
+    set gate [point [file join $folder gate_ac.raw]]
+    set drain [point [file join $folder drain_ac.raw]]
+
+    # The driven source is at the positive terminal, so its current is minus the device current
+    set omega [expr {2 * acos(-1.0) * $frequency}]
+    set rows {}
+    set index 0
+    foreach l [dict get $grid l] {
+        foreach vds [dict get $grid vds] {
+            foreach vgs [dict get $grid vgs] {
+                set id [expr {abs([lindex [current $op vd$index gate_op.raw] 0])}]
+                set gm [expr {-[lindex [current $gate vd$index gate_ac.raw] 0]}]
+                set cgg [expr {-[lindex [current $gate vg$index gate_ac.raw] 1] / $omega}]
+                set gds [expr {-[lindex [current $drain vd$index drain_ac.raw] 0]}]
+                if {$id <= 0 || $gm <= 0 || $cgg <= 0 || $gds <= 0} {
+                    error "$folder: point $index (l $l, vds $vds, vgs $vgs) has no current, gm, gds or Cgg"
+                }
+                lappend rows [list $l $vds $vgs \
+                    [format %.6g [expr {$id / $finger_width}]] \
+                    [format %.6g [expr {$gm / $id}]] \
+                    [format %.6g [expr {$gm / (2 * acos(-1.0) * $cgg)}]] \
+                    [format %.6g [expr {$cgg / $finger_width}]] \
+                    [format %.6g [expr {$gds / $id}]]]
+                incr index
+            }
+        }
+    }
+    return $rows
+}
+
+# Characterise one device at one process and temperature and write its table
+proc characterise::run {device process temp out work} {
+    variable devices
+    variable columns
+    variable finger_width
+    variable frequency
+    if {$device ni $devices} {
+        error "unknown device $device, expected one of: $devices"
+    }
+    if {![string is integer -strict $temp]} {
+        error "temperature must be a whole number of degrees: $temp"
+    }
+    set stem [stem $device $process $temp]
+    set folder [file join $work $stem]
+    puts "characterise: $stem in $folder"
+    spice::prepare $folder
+    foreach driven {gate drain} {
+        spice::run $folder [deck $device $process $temp $driven] $driven
+    }
+    set rows [rows $folder]
+
+    file mkdir $out
+    set path [file join $out $stem.tsv]
+
+    # Write beside the table and rename, so that a reader never sees half a table
+    set channel [open $path.part w]
+    puts $channel "# generated by oroma characterise (oroma/lib/characterise.tcl): tclsh oroma/oroma.tcl characterise $device $process $temp"
+    puts $channel "# device $device process $process temp $temp wf $finger_width frequency $frequency points [llength $rows]"
+    puts $channel "# units l um, vds V, vgs V, id_w A/um, gm_id 1/V, ft Hz, cgg_w F/um, gds_id 1/V; pfet voltages and current as magnitudes"
+    puts $channel [join $columns \t]
+    foreach row $rows {
+        puts $channel [join $row \t]
+    }
+    close $channel
+    file rename -force $path.part $path
+    puts "characterise: wrote [llength $rows] points to $path"
+    return $path
+}

@@ -1,0 +1,75 @@
+# OROMA command line
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {spice limits characterise mismatch} {
+    source [file join $root oroma lib $library.tcl]
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh oroma/oroma.tcl characterise DEVICE PROCESS TEMP ?--out DIR? ?--work DIR?"
+    puts stderr "       tclsh oroma/oroma.tcl characterise --list"
+    puts stderr "       tclsh oroma/oroma.tcl fit-avt ?--out DIR? ?--work DIR?"
+    exit 2
+}
+
+# Split the options from the words
+proc options {words defaults} {
+    set positional {}
+    set values $defaults
+    while {[llength $words] > 0} {
+        set words [lassign $words word]
+        if {[string match --* $word]} {
+            set key [string range $word 2 end]
+            if {![dict exists $defaults $key]} {
+                puts stderr "unknown option $word"
+                usage
+            }
+            if {[llength $words] == 0} {
+                puts stderr "option $word needs a value"
+                usage
+            }
+            set words [lassign $words value]
+            dict set values $key $value
+        } else {
+            lappend positional $word
+        }
+    }
+    return [list $positional $values]
+}
+
+cd $root
+set words [lassign $argv command]
+switch -- $command {
+    characterise {
+        if {$words eq "--list"} {
+            set conditions [limits::conditions [limits::corners signoff/lna.limits.toml]]
+            foreach device $characterise::devices {
+                foreach condition $conditions {
+                    puts [characterise::stem $device {*}$condition]
+                }
+            }
+            exit 0
+        }
+        lassign [options $words {out tests/cases/gmid work build/oroma/characterise}] positional values
+        if {[llength $positional] != 3} {
+            usage
+        }
+        if {[catch {characterise::run {*}$positional [dict get $values out] [dict get $values work]} message]} {
+            puts stderr "characterise: $message"
+            exit 1
+        }
+    }
+    fit-avt {
+        lassign [options $words {out tests/cases/mismatch work build/oroma/fit-avt}] positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {mismatch::run [dict get $values out] [dict get $values work]} message]} {
+            puts stderr "fit-avt: $message"
+            exit 1
+        }
+    }
+    default {
+        usage
+    }
+}

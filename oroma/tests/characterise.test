@@ -1,0 +1,148 @@
+# Device tables against second simulations
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+foreach library {spice limits characterise table} {
+    source [file join $root oroma lib $library.tcl]
+}
+set gmid [file join $root tests cases gmid]
+file mkdir [file join $root build tests characterise]
+configure -tmpdir [file join $root build tests characterise]
+
+# Run one nfet_01v8 of the table's finger width at one bias and give the raw files
+proc single_device {name vgs vds analysis} {
+    set folder [makeDirectory $name]
+    spice::prepare $folder
+    set width $characterise::finger_width
+    set deck [join [list "* one nfet_01v8" \
+        ".lib [spice::kit_library] tt" ".temp 27" \
+        "Vg g 0 dc $vgs ac 1" "Vd d 0 dc $vds" \
+        "X1 d g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=$width nf=1" \
+        ".control" "set filetype=ascii" "op" \
+        "let cgg_op = @m.x1.msky130_fd_pr__nfet_01v8\[cgg\]" \
+        "let id_op = @m.x1.msky130_fd_pr__nfet_01v8\[id\]" \
+        "let gm_op = @m.x1.msky130_fd_pr__nfet_01v8\[gm\]" \
+        "let gds_op = @m.x1.msky130_fd_pr__nfet_01v8\[gds\]" \
+        "print cgg_op id_op gm_op gds_op" \
+        $analysis "write ac.raw" ".endc" ".end"] \n]
+    set log [spice::run $folder $deck]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach name {cgg_op id_op gm_op gds_op} {
+        if {![regexp "\\m$name\\s*=\\s*(\\S+)" $text -> value]} {
+            error "$name missing from $log"
+        }
+        dict set values $name $value
+    }
+    return [list [spice::read_raw [file join $folder ac.raw]] $values]
+}
+
+puts "characterise.test: reading nfet_01v8_tt_27"
+set typical [table::read [file join $gmid nfet_01v8_tt_27.tsv]]
+
+test cgg-second-simulation {Cgg of the table equals the gate current of a single device at 100 MHz within 1 %} -body {
+    lassign [single_device cgg 0.8 0.5 "ac lin 1 100meg 100meg"] raw values
+    set cgg_op [dict get $values cgg_op]
+    set current [lindex [spice::column $raw i(vg)] 0]
+    set cgg [expr {-[lindex $current 1] / (2 * acos(-1.0) * 1e8)}]
+    set table [expr {[table::value $typical cgg_w 0.15 0.5 0.8] * $characterise::finger_width}]
+    puts [format "  Cgg %.3f fF from the table, %.3f fF from the gate current, %.3f fF from the operating point" \
+        [expr {$table * 1e15}] [expr {$cgg * 1e15}] [expr {$cgg_op * 1e15}]]
+    expr {abs($table / $cgg - 1) < 0.01 ? "ok" : "table $table, gate current $cgg"}
+} -result ok
+
+test cgg-operating-point-low {the operating-point cgg misses overlap and fringe, at least 25 % below the table} -body {
+    lassign [single_device cgg_op 0.8 0.5 "ac lin 1 100meg 100meg"] raw values
+    set cgg_op [dict get $values cgg_op]
+    set table [expr {[table::value $typical cgg_w 0.15 0.5 0.8] * $characterise::finger_width}]
+    expr {$cgg_op < 0.75 * $table ? "ok" : "operating point $cgg_op, table $table"}
+} -result ok
+
+test ft-second-simulation {fT of the table is within 10 % of the unity current gain frequency of an .ac sweep} -body {
+    lassign [single_device ft 0.8 0.5 "ac dec 100 1g 1t"] raw values
+    set frequencies [spice::column $raw frequency]
+    set drain [spice::column $raw i(vd)]
+    set gate [spice::column $raw i(vg)]
+
+    # Find where |id/ig| falls through one, on a log scale
+    set previous {}
+    set crossing {}
+    foreach frequency $frequencies id $drain ig $gate {
+        set gain [expr {hypot([lindex $id 0], [lindex $id 1]) / hypot([lindex $ig 0], [lindex $ig 1])}]
+        set point [list [lindex $frequency 0] $gain]
+        if {$previous ne {} && [lindex $previous 1] >= 1 && $gain < 1} {
+            lassign $previous f1 g1
+            lassign $point f2 g2
+            set crossing [expr {exp(log($f1) + log($g1) / (log($g1) - log($g2)) * (log($f2) - log($f1)))}]
+            break
+        }
+        set previous $point
+    }
+    if {$crossing eq {}} {
+        error "no unity current gain crossing between 1 GHz and 1 THz"
+    }
+    set table [table::value $typical ft 0.15 0.5 0.8]
+    puts [format "  fT %.2f GHz from the table, %.2f GHz from the .ac sweep" \
+        [expr {$table / 1e9}] [expr {$crossing / 1e9}]]
+    expr {abs($table / $crossing - 1) < 0.10 ? "ok" : "table $table, sweep $crossing"}
+} -result ok
+
+test dc-second-simulation {ID/W, gm/ID and gds/ID of the table agree with the operating point of a single device within 2 %} -body {
+    lassign [single_device dc 0.7 0.5 "ac lin 1 1meg 1meg"] raw values
+    set width $characterise::finger_width
+    set id [dict get $values id_op]
+    set pairs [list \
+        id_w [expr {$id / $width}] \
+        gm_id [expr {[dict get $values gm_op] / $id}] \
+        gds_id [expr {[dict get $values gds_op] / $id}]]
+    set problems {}
+    foreach {column expected} $pairs {
+        set value [table::value $typical $column 0.15 0.5 0.7]
+        puts [format "  %s %.5g from the table, %.5g from the operating point" $column $value $expected]
+        if {abs($value / $expected - 1) > 0.02} {
+            lappend problems "$column: $value against $expected"
+        }
+    }
+    set problems
+} -result {}
+
+test regenerate-table {characterise remakes nfet_01v8_tt_27 byte for byte} -body {
+    set out [makeDirectory regenerated]
+    set work [makeDirectory work]
+    puts "  characterise nfet_01v8 tt 27 into $out"
+    characterise::run nfet_01v8 tt 27 $out $work
+    set channel [open [file join $out nfet_01v8_tt_27.tsv] rb]
+    set fresh [read $channel]
+    close $channel
+    set channel [open [file join $gmid nfet_01v8_tt_27.tsv] rb]
+    set committed [read $channel]
+    close $channel
+    expr {$fresh eq $committed ? "same" : "differs"}
+} -result same
+
+test tables-complete {every table that the limits call for is committed} -body {
+    set missing {}
+    foreach device $characterise::devices {
+        foreach condition [limits::conditions [limits::corners [file join $root signoff lna.limits.toml]]] {
+            set stem [characterise::stem $device {*}$condition]
+            if {![file exists [file join $gmid $stem.tsv]]} {
+                lappend missing $stem
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test unknown-device {an unknown device fails} -body {
+    characterise::run nokit_nfet tt 27 [makeDirectory unknown] [makeDirectory unknown_work]
+} -returnCodes error -match glob -result {unknown device nokit_nfet*}
+
+test rows-missing-raw {rows fail when a raw file is missing} -body {
+    characterise::rows [makeDirectory empty_run]
+} -returnCodes error -match glob -result {raw file missing*}
+
+cleanupTests
