@@ -28,7 +28,8 @@ yet says so and names the build step that will cover it, and its item stands in 
      - Branch B drains sit about 0.6 V above MA, so DIBL moves gm_A 17 to 34 % at tt.
      - serious
      - MBC cascodes branch B at VCAS, and the tables cover VDS from 0.1 to 1.0 V.
-     - Not yet covered: the servo is build step 5, the tables step 2.
+     - The tables of ``tests/cases/gmid`` cover VDS from 0.1 to 1.0 V in 0.1 V steps. The servo is
+       not built yet (build step 5).
    * - 3
      - Switching K to set the mode forces K of 7 to 13 and a drifting mode ratio.
      - serious
@@ -44,7 +45,9 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The mismatch budget was set in DECT mode with the single-device AVT.
      - serious
      - The budget is made at the Bluetooth point with the pair AVT, with three recorded attempts.
-     - Not yet covered: build steps 2 and 5.
+     - ``oroma fit-avt`` fits the pair-difference AVT (``tests/cases/mismatch/avt.tsv``), and
+       ``oroma/tests/mismatch.test`` holds it to direct 200-pair runs. The budget itself waits for
+       the servo (build step 5).
    * - 6
      - A start-up that pushes current into branch A latches the zero-current state.
      - serious
@@ -81,8 +84,11 @@ yet says so and names the build step that will cover it, and its item stands in 
    * - 12
      - The operating-point cgg leaves out overlap and fringe, 7.2 fF against 12.1 fF for 10 um.
      - moderate
-     - The tables take Cgg from the AC gate current.
-     - Not yet covered: build step 2. The first sizing took M0's Cgg from an AC gate current.
+     - The tables take Cgg from the AC gate current, with the drain and source at AC ground.
+     - ``oroma/tests/characterise.test``: ``cgg-second-simulation`` holds the table's Cgg of
+       nfet_01v8 (L 0.15 um, W 2.5 um, VGS 0.8 V, VDS 0.5 V) to the gate current of a single device
+       at 100 MHz within 1 %, and ``cgg-operating-point-low`` requires the operating-point cgg to lie
+       at least 25 % below it.
    * - 13
      - With the servo holding gm, halving the input width moves the gain by only 0.4 to 0.7 dB.
      - moderate

@@ -9,7 +9,8 @@ down to 1.9 GHz. Lg, Ls, the input DC block and the load live off the block, in 
 The sizes are typed once, in `design/lna_params.tcl` (schematics and layout scripts) and
 `design/lna_params.spice` (testbenches). The xschem schematics, the Magic layout scripts and the ngspice
 benches all read them. The first sizes are a hand calculation from the thesis equations, given in
-`doc/first_sizing.md`; the OROMA commands that will write these files are not built yet.
+`doc/first_sizing.md`. The OROMA commands that will write these files from the device tables (`oroma
+solve`, `trim`, `servo` and `emit`) are not built yet.
 
 ## Set-up and use
 
@@ -24,6 +25,24 @@ clone:
 
 `.ci/run` installs the Debian packages it uses, runs both, prints `signoff/pending` and ends with its own
 `N passed, N failed` line.
+
+## Device tables
+
+The solver reads the SKY130 devices from tables, never from typed coefficients. `make tables` remakes every
+committed table with the two OROMA commands below, in parallel under `make -j`. Each run has its own folder
+in `build/oroma/`, and every ngspice run uses one thread.
+
+| Command | What it writes |
+|---|---|
+| `tclsh oroma/oroma.tcl characterise DEVICE PROCESS TEMP` | `tests/cases/gmid/DEVICE_PROCESS_TEMP.tsv`: ID/W, gm/ID, fT, Cgg/W and gds/ID of nfet_01v8 or pfet_01v8 over VGS, VDS from 0.1 to 1.0 V and L from 0.15 to 1 um |
+| `tclsh oroma/oroma.tcl characterise --list` | the table names that the corners of `signoff/lna.limits.toml` call for |
+| `tclsh oroma/oroma.tcl fit-avt` | `tests/cases/mismatch/avt.tsv`: the Pelgrom fit of both devices from fixed-seed mismatch runs |
+
+The tables are made at tt, ss and ff at the temperature of each corner, and at tt also at -40 C and
+85 C for the crossing runs. Cgg is taken from the AC gate current with the drain and source at AC ground,
+because the operating-point cgg of the models leaves out overlap and fringe. `doc/device_tables.md` gives
+the method, a few figures and the fitted AVT. `make test` remakes `nfet_01v8_tt_27` and the fit and
+requires both to equal the committed files byte for byte.
 
 ## Testbenches
 

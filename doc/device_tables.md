@@ -1,0 +1,107 @@
+# Device tables
+
+The solver reads every device coefficient from tables that OROMA makes with ngspice on the kit's
+`combined/sky130.lib.spice`. You remake all of them with `make tables`, which runs `oroma characterise`
+once for each table and then `oroma fit-avt`. Every ngspice run has its own folder in `build/oroma/` and
+one thread.
+
+## gm/ID tables
+
+Each table in `tests/cases/gmid/` holds one device, nfet_01v8 or pfet_01v8, at one process corner and
+temperature. The corners come from `signoff/lna.limits.toml`: tt at 27 C, ss at 85 C and ff at -40 C,
+and tt again at -40 C and 85 C for the crossing runs, so there are ten tables.
+
+| Axis | Values |
+|---|---|
+| L | 0.15, 0.18, 0.25, 0.5 and 1 um |
+| VDS | 0.1 to 1.0 V in 0.1 V steps |
+| VGS | 0.2 to 1.8 V in 25 mV steps |
+| Finger width | 2.5 um, one finger, source and bulk together |
+
+The columns are ID/W (A/um), gm/ID (1/V), fT (Hz), Cgg/W (F/um) and gds/ID (1/V). A pfet is biased
+with negative voltages, and its table gives VGS, VDS and ID as magnitudes.
+
+Every bias point is its own instance with its own gate and drain sources, so one deck holds the whole
+grid. Two decks are run. In the first the gate source carries the AC drive at 1 MHz and the drain source
+holds the drain at AC ground, so the drain current gives gm and the imaginary part of the gate current
+gives Cgg with overlap and fringe. In the second the drain source carries the drive and the gate stays
+at AC ground, which gives gds. ID comes from the operating point and fT is gm / (2 pi Cgg). The operating
+point's own cgg is not used, because the models leave overlap and fringe out of it.
+
+The deck lowers gmin to 1e-15 S. With the default 1e-12 S across the junctions, a pfet at -40 C and
+VGS 0.1 V showed a drain current of 1 pA that was all gmin and a gm of zero, which the table writer
+refuses. The deep subthreshold points of a cold pfet are still dominated by leakage, so gm/ID there
+falls towards zero and is not monotonic in VGS. Search a gm/ID target from the top of the VGS axis
+(`table::vgs_for ... high`). Even that search can end in the leakage region: in `pfet_01v8_tt_m40` at
+L 0.15 um and VDS 0.9 V a target of 20 lies above the small inversion bump of gm/ID (about 19), and the
+search returns VGS 0.30 V instead of failing. The solver must bound the search from below.
+
+Some figures of nfet_01v8 at L = 0.15 um and VDS = 0.5 V, from the committed tables:
+
+| VGS (V) | Corner | ID/W (uA/um) | gm/ID (1/V) | fT (GHz) | Cgg/W (fF/um) |
+|---|---|---|---|---|---|
+| 0.6 | tt, 27 C | 0.376 | 21.7 | 1.23 | 1.06 |
+| 0.7 | tt, 27 C | 2.72 | 17.7 | 6.68 | 1.15 |
+| 0.8 | tt, 27 C | 12.5 | 12.6 | 20.6 | 1.22 |
+| 0.8 | ss, 85 C | 11.3 | 11.6 | 17.5 | 1.19 |
+| 0.8 | ff, -40 C | 13.4 | 14.3 | 24.3 | 1.25 |
+
+Read at 20 mS for a 110 um M0 (interpolated in VGS at VDS = 0.5 V), the tables give 1.72 mA at tt,
+2.09 mA at ss and 85 C and 1.38 mA at ff and -40 C, with a Cgg of 135 fF at tt. The plan's figures
+(1.60, 1.81 and 1.24 mA) came from wider fingers, and they differ by 7 to 15 %.
+
+### Checks
+
+`oroma/tests/characterise.test` compares the table with second simulations of a single device at
+VGS 0.8 V, VDS 0.5 V and L 0.15 um, and `make test` runs it.
+
+| Test | What it compares | Bar |
+|---|---|---|
+| `cgg-second-simulation` | Cgg against the gate current of one device at 100 MHz | 1 % |
+| `cgg-operating-point-low` | the operating-point cgg against the table's Cgg | at least 25 % lower |
+| `dc-second-simulation` | ID/W, gm/ID and gds/ID at VGS 0.7 V against the operating point of one device | 2 % |
+| `ft-second-simulation` | fT against the frequency where the drain over gate current of an .ac sweep falls through one | 10 % |
+| `regenerate-table` | `nfet_01v8_tt_27` made again against the committed file | byte for byte |
+
+The .ac crossing lies a few percent above gm / (2 pi Cgg), because the drain current also carries the
+gate-drain capacitance current. `oroma/tests/table.test` checks the reader, its interpolation and its
+errors.
+
+## Mismatch fit
+
+`oroma fit-avt` runs the kit's `tt_mm` section at 27 C with a fixed seed for each device. Each W x L
+point has 100 pairs of separate instances (never m=), and each instance has its own drain source, so a
+DC sweep of the shared gate gives every device's curve. VT is the gate voltage at
+ID = 100 nA W/L with VDS = 0.1 V, and the current factor is compared through ID at VT + 0.5 V. The
+pair difference is the second device of a pair minus the first.
+
+The kit varies only the threshold of these devices. For nfet_01v8 it multiplies the draw by factors that
+grow at short L and narrow W, so one AVT over all sizes does not fit. In the first run of `fit-avt`, a
+plain Pelgrom fit over points from 0.42/0.15 to 10/2 um had a residual of 56 % and missed a direct run
+at 1.5/0.3 by 23 %. The fit
+therefore has a length term,
+
+    sigma(delta VT) = AVT (1 + Lc / L) / sqrt(W L)
+
+over eight points with W from 2 to 40 um and L from 0.15 to 2 um, which is the range of the block's
+analog devices. It is not meant for narrower devices.
+
+| Device | AVT, pair (mV um) | AVT, single device (mV um) | Lc (um) | AVT at L = 0.15 um, pair (mV um) | Residual | Abeta, pair (% um) |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 4.519 | 3.196 | 0.0795 | 6.91 | 6.6 % | 0.120 |
+| pfet_01v8 | 8.304 | 5.872 | -0.0104 | 7.73 | 6.4 % | 0.153 |
+
+These figures are from `tclsh oroma/oroma.tcl fit-avt` as committed in `tests/cases/mismatch/avt.tsv`.
+The solver uses the pair-difference form for the difference between two matched devices, such as MA
+against M0. Use the single-device figure only for one device against a fixed reference.
+
+Abeta is not an independent spread. Its pair difference correlates with delta VT at 0.996 or more in
+magnitude at every point, because the mobility model of the kit depends on the threshold. Don't add it
+in quadrature to the threshold term.
+
+`oroma/tests/mismatch.test` holds the fit to direct runs of 200 pairs at sizes that are not fit points.
+In the run of this table, nfet_01v8 read 5.37 mV at 4/0.3 against 5.22 mV from the fit (+3.0 %) and
+pfet_01v8 read 7.18 mV against 7.32 mV (-1.9 %). At 1.5/0.3, below the fitted width, they read
++19.4 % and +11.2 % against a bar of 20 %. A 10 mV offset put on the gate of one device of a pair reads
+as 10 mV within 0.2 mV at every fit size, and `regenerate-fit` requires the committed table to be made
+again byte for byte.
