@@ -4,12 +4,12 @@
 
 * Input device and replica (lna_core)
 .param n_units = 3
-.param unit_nf = 8
-.param m0_wf = 4.5
+.param unit_nf = 16
+.param m0_wf = 2.25
 .param m0_l = 0.15
-.param m0_nf = 24
+.param m0_nf = 48
 .param m0_w = 108
-.param ma_nf = 8
+.param ma_nf = 16
 .param ma_w = 36
 
 * Cascodes
@@ -26,8 +26,8 @@
 .param rb_l = 19
 
 * Band switch
-.param cf_w = 7.9
-.param cf_l = 7.9
+.param cf_w = 7.2
+.param cf_l = 7.2
 .param cx_w = 11.84
 .param cx_l = 11.84
 .param msw_l = 0.15
@@ -62,5 +62,5 @@
 .param cblock_out = 1n
 
 * Gate bias that stands in for the servo until lna_servo exists
-.param vg_dect = 0.8187
-.param vg_bt = 0.7626
+.param vg_dect = 0.8468
+.param vg_bt = 0.7786

@@ -4,12 +4,12 @@
 
 # Input device and replica (lna_core)
 set n_units 3
-set unit_nf 8
-set m0_wf 4.5
+set unit_nf 16
+set m0_wf 2.25
 set m0_l 0.15
-set m0_nf 24
+set m0_nf 48
 set m0_w 108
-set ma_nf 8
+set ma_nf 16
 set ma_w 36
 
 # Cascodes
@@ -26,8 +26,8 @@ set rb_w 0.35
 set rb_l 19
 
 # Band switch
-set cf_w 7.9
-set cf_l 7.9
+set cf_w 7.2
+set cf_l 7.2
 set cx_w 11.84
 set cx_l 11.84
 set msw_l 0.15

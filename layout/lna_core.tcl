@@ -23,6 +23,13 @@ namespace eval lna_core {
     variable strap_via {0.55 0.81}
     variable rfin_bus {0.52 1.2}
     variable vg_bus {1.34 1.74}
+
+    # Heights over the diffusion edge of the RFIN pad under the pin
+    variable rfin_pad {0.52 2.3}
+
+    # Inset of the RFSRC metal 4 and metal 5 sheets from the diffusion edges,
+    # which keeps their fringe off the gate straps
+    variable src_inset 0.3
 }
 
 uplevel #0 [list source [file join $lna_core::home .. design lna_params.tcl]]
@@ -59,6 +66,14 @@ proc lna_core::via3 {x1 y1 x2 y2} {
     rect m4 [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
         [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
     rect via3 $x1 $y1 $x2 $y2
+}
+
+# The via4 area holds the 0.19 um metal 4 border of its cuts
+proc lna_core::via4 {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 [expr {min($x1, $x2) - 0.12}] [expr {min($y1, $y2) - 0.12}] \
+        [expr {max($x1, $x2) + 0.12}] [expr {max($y1, $y2) + 0.12}]
+    rect via4 $x1 $y1 $x2 $y2
 }
 
 proc lna_core::bbox {instance} {
@@ -253,14 +268,18 @@ proc lna_core::draw_row {width stripes gates islands} {
         rect poly [expr {$x - $::m0_l / 2.0}] -$reach [expr {$x + $::m0_l / 2.0}] $reach
     }
 
-    # Fill each stripe with contacts and mcon over its full height
+    # Fill each stripe with contacts and mcon over its full height. The
+    # contact column sits 10 nm below the centre line of the finger: Magic's
+    # resistance extraction ties each terminal to the middle of the gate edge,
+    # and with an even number of cuts exactly symmetric about that point it
+    # gave each finger about twice the resistance of its contacts.
     set drawn {}
     foreach stripe $stripes {
         lassign $stripe net x
         set x [expr {$x + $shift}]
         rect li [expr {$x - 0.085}] [expr {-$hw - 0.02}] [expr {$x + 0.085}] [expr {$hw + 0.02}]
         rect m1 [expr {$x - 0.13}] -$hw [expr {$x + 0.13}] $hw
-        rect ndc [expr {$x - 0.085}] [expr {-$hw + 0.06}] [expr {$x + 0.085}] [expr {$hw - 0.06}]
+        rect ndc [expr {$x - 0.085}] [expr {-$hw + 0.06}] [expr {$x + 0.085}] [expr {$hw - 0.08}]
         rect mcon [expr {$x - 0.085}] [expr {-$hw + 0.06}] [expr {$x + 0.085}] [expr {$hw - 0.06}]
         set x1 [expr {$x - 0.13}]
         set x2 [expr {$x + 0.13}]
@@ -319,6 +338,8 @@ proc lna_core::draw {} {
     variable gap
     variable rfin_bus
     variable vg_bus
+    variable rfin_pad
+    variable src_inset
     if {[cellname list exists lna_core] ne "0"} {
         puts "lna_core: cell exists, not drawn again"
         return
@@ -504,23 +525,43 @@ proc lna_core::draw {} {
         }
     }
 
-    # Run RFSRC from the left edge over the lower half of the row on metal 3
-    # and metal 4. The sheets stop 0.3 um inside the diffusion edge to keep
-    # their fringe off the gate straps.
+    # Run RFSRC on a metal 3 strip over the source bus and on metal 4 and
+    # metal 5 sheets over the whole row, joined by rows of vias along it. The
+    # sheets carry the current of the long row to its left end, where all
+    # come down to a 2 um metal 3 pin, as wide as the band switch exit that
+    # lna_top joins it to.
     lassign $bus(src) y1 y2
-    set rfsrc [list [expr {-$rfin_in + 0.37}] [expr {$y2 - 0.17}]]
     lassign $span(src) src_left src_right
-    set sheet_bottom [expr {-$hw0 + 0.3}]
-    rect m3 $ring_left $sheet_bottom [expr {$src_right + 0.1}] [lindex $rfsrc 1]
-    rect m4 $ring_left $sheet_bottom [expr {$src_right + 0.1}] [lindex $rfsrc 1]
-    foreach stripe $drawn {
-        lassign $stripe net x1 x2
-        if {$net eq "src"} {
-            via2 [expr {$x1 - 0.03}] [expr {$y1 + 0.06}] [expr {$x2 + 0.03}] [expr {$y2 - 0.24}]
-            via3 [expr {$x1 - 0.03}] [expr {$y1 + 0.06}] [expr {$x2 + 0.03}] [expr {$y2 - 0.24}]
-        }
-    }
-    via3 [expr {$ring_left + 0.05}] [expr {$sheet_bottom + 0.05}] [expr {$row_left - 0.1}] [expr {[lindex $rfsrc 1] - 0.05}]
+    set plate_bottom [expr {-$hw0 + $src_inset}]
+    set plate_top [expr {$hw0 - $src_inset}]
+    set plate_left [expr {$ring_left + $bar}]
+    set plate_right [expr {$src_right + 0.1}]
+    set rfsrc [list [expr {-$hw0 - 0.2}] [expr {-$hw0 + 1.8}]]
+    rect m3 $ring_left $plate_bottom $plate_right [expr {$y2 - 0.17}]
+    rect m4 $plate_left $plate_bottom $plate_right $plate_top
+    rect m5 $plate_left $plate_bottom $plate_right $plate_top
+    via2 [expr {$src_left + 0.06}] [expr {$y1 + 0.06}] [expr {$src_right - 0.06}] [expr {$y2 - 0.24}]
+    via3 [expr {$src_left + 0.06}] [expr {$y1 + 0.06}] [expr {$src_right - 0.06}] [expr {$y2 - 0.24}]
+    set y [expr {($plate_bottom + $plate_top) / 2.0}]
+    via4 [expr {$plate_left + 0.12}] [expr {$y - 0.59}] [expr {$plate_right - 0.12}] [expr {$y + 0.59}]
+
+    # Bring the sheets down to the pin left of the DA link
+    set drop_right [expr {[lindex $da_link 0] - 0.45}]
+    rect m3 $ring_left [lindex $rfsrc 0] $drop_right [lindex $rfsrc 1]
+    rect m4 $plate_left [lindex $rfsrc 0] $drop_right [lindex $rfsrc 1]
+    via3 [expr {$plate_left + 0.05}] [expr {[lindex $rfsrc 0] + 0.05}] \
+        [expr {$drop_right - 0.05}] [expr {[lindex $rfsrc 1] - 0.05}]
+
+    # Lift RFIN to a metal 4 pin at the lower left corner through a pad as
+    # tall as the room below the RFSRC drop, so that the via stack adds well
+    # under an ohm. The buses stay on metal 2 alone. Metal 3 and metal 4
+    # sheets over them cut the gate path by about 1.5 ohm but added about
+    # 30 fF on RFIN, mostly to RFSRC and VSS, and the noise figure got worse.
+    set pad_in [expr {$hw0 + [lindex $rfin_pad 0]}]
+    set pad_out [expr {$hw0 + [lindex $rfin_pad 1]}]
+    rect m2 $ring_left -$pad_out $rfin_right -$rfin_in
+    via2 [expr {$ring_left + 0.1}] [expr {-$pad_out + 0.1}] [expr {$rfin_right - 0.1}] [expr {-$pad_in - 0.1}]
+    via3 [expr {$ring_left + 0.1}] [expr {-$pad_out + 0.1}] [expr {$rfin_right - 0.1}] [expr {-$pad_in - 0.1}]
 
     # Place RD beside the cascode row, its tap ring against the main ring
     set rd_name sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $::rd_w]]
@@ -590,7 +631,7 @@ proc lna_core::draw {} {
     units microns
     lassign [box values] left bottom right top
     units {*}$saved
-    pin RFIN 1 m2 $left -$rfin_out $rfin_right -$rfin_in
+    pin RFIN 1 m4 $left -$pad_out $rfin_right -$pad_in
     pin RFSRC 2 m3 $left [lindex $rfsrc 0] $ring_left [lindex $rfsrc 1]
     # Label RFOUT on a strip at the edge clear of vias. Over the vias Magic
     # shrank the label, and lna_top then found it off the right side.

@@ -102,7 +102,9 @@ proc params::compare {tcl_values spice_values} {
     return $problems
 }
 
-# List the sizes that break the unit structure of the input row
+# List the sizes that break the unit structure of the input and cascode rows.
+# M0 and MA share one row of m0_wf fingers. MAC shares the cascode row with
+# M1, so it has M1's finger width, which need not be m0_wf.
 proc params::check_units {values} {
     set problems {}
     set rules {
@@ -110,8 +112,8 @@ proc params::check_units {values} {
         ma_nf  {$unit_nf}
         m0_w   {$m0_nf * $m0_wf}
         ma_w   {$ma_nf * $m0_wf}
-        m1_w   {$m1_nf * $m0_wf}
-        mac_w  {$mac_nf * $m0_wf}
+        mac_nf {double($m1_nf) / $n_units}
+        mac_w  {$mac_nf * double($m1_w) / $m1_nf}
     }
     foreach {name formula} $rules {
         if {[catch {params::_evaluate $values $formula} expected]} {

@@ -65,4 +65,19 @@ test units-broken {an M0 that is not N units is reported} -body {
         m1_nf 24 m1_w 108 mac_nf 8 mac_w 36}
 } -result {{m0_nf: 23, expected $n_units * $unit_nf = 24}}
 
+test units-cascode-own-width {the cascodes may have wider fingers than the input row} -body {
+    params::check_units {n_units 3 unit_nf 16 m0_wf 2.25 m0_nf 48 m0_w 108 ma_nf 16 ma_w 36
+        m1_nf 24 m1_w 108 mac_nf 8 mac_w 36}
+} -result {}
+
+test units-cascode-width {a MAC finger other than M1's is reported} -body {
+    params::check_units {n_units 3 unit_nf 16 m0_wf 2.25 m0_nf 48 m0_w 108 ma_nf 16 ma_w 36
+        m1_nf 24 m1_w 108 mac_nf 8 mac_w 18}
+} -result {{mac_w: 18, expected $mac_nf * double($m1_w) / $m1_nf = 36.0}}
+
+test units-cascode-ratio {a MAC that is not one unit of M1 is reported} -body {
+    params::check_units {n_units 3 unit_nf 16 m0_wf 2.25 m0_nf 48 m0_w 108 ma_nf 16 ma_w 36
+        m1_nf 25 m1_w 112.5 mac_nf 8 mac_w 36}
+} -result {{mac_nf: 8, expected double($m1_nf) / $n_units = 8.333333333333334}}
+
 cleanupTests
