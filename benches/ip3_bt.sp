@@ -5,7 +5,7 @@
 .param fc = {f_bt}
 .param vmode = 0
 .param vgate = {vg_bt}
-.param spacing = 10meg
+.param spacing = 20meg
 .param pin_dbm = -35
 .param rsource = 50
 .param vtone = {sqrt(8*rsource*1e-3*pow(10, pin_dbm/10))}
@@ -13,6 +13,10 @@
 .csparam f_high = {fc+spacing/2}
 .csparam rsource = {rsource}
 .include "$ROOT/benches/lna_network.spice"
+
+* Solve with KLU, which is several times faster on the 18,000 resistors of the rc netlist.
+* Only the transient benches set it, because ngspice 45 refuses .noise under KLU.
+.options klu
 
 * drive the input network with two tones from the 50 ohm source
 Vlow SRC MID dc 0 sin(0 {vtone} {fc-spacing/2})
@@ -25,15 +29,16 @@ op
 let vout_dc = v(rfout)
 print vout_dc
 
-* Record one full 5 MHz period, on whose bins both tones and both IM3 products fall,
-* after 20 ns of settling. Cap the step at half the 10 ps grid so that linearize interpolates cleanly.
+* Record one full 10 MHz period, on whose bins both tones and both IM3 products fall,
+* after 10 ns of settling. Cap the step at half the 10 ps grid so that linearize interpolates cleanly.
+* Keep the tones 20 MHz apart: at 50 MHz the IIP3 of this mode read 0.45 dB lower.
 * The source node is written too, because benches/linearity.tcl takes the input power from it.
 echo "source_ohms = $&rsource" > ip3.txt
 echo "tone_hz = $&f_low $&f_high" >> ip3.txt
 set wr_vecnames
 set wr_singlescale
 set appendwrite
-tran 10p 220n 20n 5p
+tran 10p 110n 10n 5p
 linearize v(src) v(rfout)
 wrdata ip3.txt v(src) v(rfout)
 .endc

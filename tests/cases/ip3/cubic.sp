@@ -4,11 +4,11 @@
 .param pin_dbm = -35
 .param rsource = 50
 .param vtone = {sqrt(8*rsource*1e-3*pow(10, pin_dbm/10))}
-.csparam f_low = 1.895g
-.csparam f_high = 1.905g
+.csparam f_low = 1.875g
+.csparam f_high = 1.925g
 .csparam rsource = {rsource}
-vlow src mid dc 0 sin(0 {vtone} 1.895g)
-vhigh mid 0 dc 0 sin(0 {vtone} 1.905g)
+vlow src mid dc 0 sin(0 {vtone} 1.875g)
+vhigh mid 0 dc 0 sin(0 {vtone} 1.925g)
 rsrc src pin {rsource}
 rterm pin 0 {rsource}
 bamp rfout 0 v = {a1}*v(pin) + {a3}*v(pin)*v(pin)*v(pin)
@@ -19,7 +19,7 @@ echo "tone_hz = $&f_low $&f_high" >> ip3.txt
 set wr_vecnames
 set wr_singlescale
 set appendwrite
-tran 10p 220n 20n 5p
+tran 10p 50n 10n 5p
 linearize v(src) v(rfout)
 wrdata ip3.txt v(src) v(rfout)
 .endc
