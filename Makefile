@@ -49,6 +49,10 @@ tests/cases/gmid/%.tsv: FORCE
 tests/cases/mismatch/avt.tsv: FORCE
 	tclsh oroma/oroma.tcl fit-avt
 
+# Compute the M0 gate resistance of the drawn fingers
+benches/gate_resistance.spice: benches/gate_resistance.tcl design/lna_params.tcl
+	tclsh benches/gate_resistance.tcl
+
 FORCE:
 
 clean:

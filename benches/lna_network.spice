@@ -12,6 +12,9 @@ Vvg VG 0 {vgate}
 Cin PIN CINB {cin}
 Rcin CINB LGA {1/(two_pi*fc*cin*q_cap)}
 Lg LGA LGB {lg}
+* Add no gate resistor here. The rc extraction already holds the poly of every M0 finger,
+* lumped at the finger's middle, which is about three times the distributed value of
+* benches/gate_resistance.spice.
 Rlg LGB RFIN {two_pi*fc*lg/q_ind}
 Ls RFSRC LSB {ls}
 Rls LSB 0 {two_pi*fc*ls/q_ind}
