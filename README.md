@@ -62,15 +62,23 @@ ideal source at `vg_dect` or `vg_bt` and tie the temporary REPL pin to VDD, so t
 | gm_dect, gm_bt | .ac at 100 MHz with RFOUT shorted through 1 nF | gm_error_pct |
 | supply_dect, supply_bt | .op at 1.8 V | idd_ma |
 
+`make benches/gate_resistance.spice` computes the distributed gate resistance of the M0 fingers from
+`design/lna_params.tcl` and the kit's poly resistivity, for the noise budget. No bench adds it, because
+the rc extraction already holds the gate poly of every finger.
+
 You can run one bench while you design, for example
 `signoff sim signoff/lna.toml noise_dect --corner ss` (add `--schematic` to simulate the schematic).
 
 ## Sign-off
 
 `signoff` is a tool the project needs, and it is not part of this repository. `signoff run
-signoff/lna.toml` runs DRC, LVS and extraction of every cell and every testbench on the extracted netlist
-at the corners of the locked specification (`signoff/lna.limits.toml`, copied unchanged from the lock).
-Only its last line `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failing
+signoff/lna.toml` runs DRC, LVS and extraction of every cell, with wiring resistance and capacitance
+(`parasitics = "rc"`), and every testbench on the extracted netlist at the corners of the locked
+specification (`signoff/lna.limits.toml`, copied unchanged from the lock). The rc netlist of `lna_top`
+holds about 18,000 resistors, so the transient benches set the KLU solver (`.options klu`) and are
+kept short (`doc/linearity_benches.md`). The other benches keep the default solver, because ngspice 45
+refuses .noise under KLU. Only its last line
+`SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failing
 item stands in `signoff/pending` with its reason, so the design is not finished.
 
 ## Layout of the repository
