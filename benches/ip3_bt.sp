@@ -15,7 +15,7 @@
 .include "$ROOT/benches/lna_network.spice"
 
 * Solve with KLU, which is several times faster on the 18,000 resistors of the rc netlist.
-* Only the transient benches set it, because ngspice 45 refuses .noise under KLU.
+* The noise benches keep the default solver, because ngspice 45 refuses .noise under KLU.
 .options klu
 
 * drive the input network with two tones from the 50 ohm source
@@ -30,7 +30,7 @@ let vout_dc = v(rfout)
 print vout_dc
 
 * Record one full 10 MHz period, on whose bins both tones and both IM3 products fall,
-* after 10 ns of settling. Cap the step at half the 10 ps grid so that linearize interpolates cleanly.
+* after 10 ns of settling. Cap the step at half the 20 ps grid so that linearize interpolates cleanly.
 * Keep the tones 20 MHz apart: at 50 MHz the IIP3 of this mode read 0.45 dB lower.
 * The source node is written too, because benches/linearity.tcl takes the input power from it.
 echo "source_ohms = $&rsource" > ip3.txt
@@ -38,7 +38,7 @@ echo "tone_hz = $&f_low $&f_high" >> ip3.txt
 set wr_vecnames
 set wr_singlescale
 set appendwrite
-tran 10p 110n 10n 5p
+tran 20p 110n 10n 10p
 linearize v(src) v(rfout)
 wrdata ip3.txt v(src) v(rfout)
 .endc

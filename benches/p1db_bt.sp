@@ -13,7 +13,7 @@
 .include "$ROOT/benches/lna_network.spice"
 
 * Solve with KLU, which is several times faster on the 18,000 resistors of the rc netlist.
-* Only the transient benches set it, because ngspice 45 refuses .noise under KLU.
+* The noise benches keep the default solver, because ngspice 45 refuses .noise under KLU.
 .options klu
 
 * drive the input network with one tone from the 50 ohm source

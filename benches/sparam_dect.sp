@@ -7,6 +7,10 @@
 .param vgate = {vg_dect}
 .include "$ROOT/benches/lna_network.spice"
 
+* Solve with KLU, which is several times faster on the 18,000 resistors of the rc netlist.
+* The noise benches keep the default solver, because ngspice 45 refuses .noise under KLU.
+.options klu
+
 * drive the input network from port 1
 Vp1 PIN 0 dc 0 ac 1 portnum 1 z0 50
 

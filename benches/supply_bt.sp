@@ -7,6 +7,10 @@
 .param vgate = {vg_bt}
 .include "$ROOT/benches/lna_network.spice"
 
+* Solve with KLU, which is several times faster on the 18,000 resistors of the rc netlist.
+* The noise benches keep the default solver, because ngspice 45 refuses .noise under KLU.
+.options klu
+
 * drive the input network from the 50 ohm source
 Vsrc SRC 0 dc 0
 Rsrc SRC PIN 50

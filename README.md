@@ -75,9 +75,9 @@ You can run one bench while you design, for example
 signoff/lna.toml` runs DRC, LVS and extraction of every cell, with wiring resistance and capacitance
 (`parasitics = "rc"`), and every testbench on the extracted netlist at the corners of the locked
 specification (`signoff/lna.limits.toml`, copied unchanged from the lock). The rc netlist of `lna_top`
-holds about 18,000 resistors, so the transient benches set the KLU solver (`.options klu`) and are
-kept short (`doc/linearity_benches.md`). The other benches keep the default solver, because ngspice 45
-refuses .noise under KLU. Only its last line
+holds about 18,000 resistors, so every bench but the noise benches sets the KLU solver (`.options klu`),
+and the transient benches are kept short (`doc/linearity_benches.md`). The noise benches keep the
+default solver, because ngspice 45 refuses .noise under KLU. Only its last line
 `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failing
 item stands in `signoff/pending` with its reason, so the design is not finished.
 

@@ -16,7 +16,7 @@ therefore kept as short as their accuracy allows.
 | bench | tones | input power (dBm) | record | settling | step cap |
 | --- | --- | --- | --- | --- | --- |
 | `ip3_dect` | fc ± 25 MHz | -35 a tone | 40 ns on a 10 ps grid | 10 ns | 5 ps |
-| `ip3_bt` | fc ± 10 MHz | -35 a tone | 100 ns on a 10 ps grid | 10 ns | 5 ps |
+| `ip3_bt` | fc ± 10 MHz | -35 a tone | 100 ns on a 20 ps grid | 10 ns | 10 ps |
 | `p1db_dect` | fc | -40, -30, -24, then 2 dB steps from -22 up to 0 | 4 periods on a grid of 64 points a period | 5 ns | 10 ps |
 | `p1db_bt` | fc | as `p1db_dect` | 4 periods on a grid of 64 points a period | 5 ns | 10 ps |
 
@@ -125,12 +125,17 @@ times are wall times with up to seven other simulations on the eight-core machin
 | bench | reference deck | reference (dBm) | time | deck kept | kept (dBm) | time | kept minus reference |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | `ip3_dect` | fc ± 25 MHz, 5 ps cap | -2.512 | 3 min 44 s | the same | -2.512 | 3 min 44 s | 0 |
-| `ip3_bt` | fc ± 5 MHz, 200 ns, 5 ps cap (the long bench) | -1.893 | 15 min 21 s | fc ± 10 MHz, 100 ns, 5 ps cap | -2.053 | 8 min 28 s | -0.16 dB |
+| `ip3_bt` | fc ± 5 MHz, 200 ns, 5 ps cap (the long bench) | -1.893 | 15 min 21 s | fc ± 10 MHz, 100 ns, 10 ps cap | -2.177 | 4 min 40 s | -0.28 dB |
 | `p1db_dect` | 1 dB steps from -21 dBm, 5 ps cap | -12.987 | 9 min 50 s | 2 dB steps from -22 dBm, 10 ps cap | -13.125 | 4 min 1 s | -0.14 dB |
 
-Two settings were tried and not kept. With a 10 ps cap, `ip3_dect` read -2.500 dBm in 3 min 34 s,
-which saved no time, and `ip3_bt` at fc ± 10 MHz read -2.177 dBm in 4 min 40 s, 0.28 dB under the
-long bench, where the 5 ps cap reads 0.16 dB under it.
+`ip3_bt` at fc ± 10 MHz with a 5 ps cap read -2.053 dBm in 8 min 28 s, 0.16 dB under the long
+bench. The 10 ps cap is kept, at 0.28 dB under the long bench, because the CI must finish within
+60 minutes on two cores and the three corner runs of this bench were its longest item. With a 10 ps
+cap `ip3_dect` read -2.500 dBm in 3 min 34 s, which saved no time, so it keeps the 5 ps cap.
+
+Every bench other than the noise benches sets `.options klu`. On the rc netlist a `gm_dect` run at tt
+took 10 s with KLU and 21 s without, and a `sparam_dect` run 15 s and 33 s, extraction included, with
+the same figures to every printed digit.
 
 ## M0 gate resistance
 
