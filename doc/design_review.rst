@@ -5,7 +5,8 @@ Each row is a fault that was found in the plan, with the case that shows it, its
 that answers it and the test or run that covers it. Rows 1 to 14 are the findings of the first review of
 the architecture and row 15 comes from the second review of the plan. Rows 16 to 18 were found in
 simulation of the first layout, and rows 19 to 25 in a review of the built core, switch and benches by a
-reviewer who had no part in them, with the requirements and the plan. A row whose part is not built
+reviewer who had no part in them, with the requirements and the plan. Rows 26 to 29 were found while
+moving the sign-off to the extraction with wiring resistance. A row whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -73,7 +74,7 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The 15 % solver bar is looser than the S11 window of about 10 % detuning.
      - serious
      - ``oroma trim`` centres each S11 minimum within 1 % before emit.
-     - Not yet covered: build step 3. The first hand sizes were centred by hand at tt
+     - Not yet covered: build step 3. The first sizes were centred at tt from .sp sweeps in scratch copies of the S-parameter benches
        (``doc/first_sizing.md``).
    * - 11
      - An ngspice port keeps its 50 ohms at DC and pulls RFOUT to about 0.26 V.
@@ -93,9 +94,10 @@ yet says so and names the build step that will cover it, and its item stands in 
      - With the servo holding gm, halving the input width moves the gain by only 0.4 to 0.7 dB.
      - moderate
      - input_w_half_gain runs at every corner, and S11 catches the same patch.
-     - The faults input_w_half_gain and input_w_half_s11 run in every ``signoff run``. Even at a fixed
-       VG the gain row is not caught (17.30, 16.02 and 17.08 dB at tt, ss and ff), and s11_dect moves
-       only to -16 dB, so both stand in ``signoff/pending`` with their figures.
+     - The faults input_w_half_gain and input_w_half_s11 run in every ``signoff run``. The patch now
+       halves the finger count of a unit. On the rc run of commit 487865b input_w_half_s11 is caught
+       (s11_dect -8.64 dB at ff), and the gain row is not, even at a fixed VG (17.49, 16.75 and
+       17.27 dB at tt, ss and ff), so input_w_half_gain stands in ``signoff/pending`` with its figures.
    * - 14
      - At ss, -40 C and 1.62 V the pfet drain falls to about 0.35 V, below the op-amp input range.
      - moderate
@@ -112,25 +114,27 @@ yet says so and names the build step that will cover it, and its item stands in 
        used, because in ngspice 45 with the kit's spinit a resistor given temp=16.85 showed the noise of
        about 317 K in a pad run.
      - ``tests/nf.test``: a matched 3 dB pad reads 3.00 dB at 16.85 C and 3.48 dB at 85 C
-       (1 + 0.995 x 358.15 / 290 by hand), where the old convention would read 3.0 dB.
+       (calculated as 1 + 0.995 x 358.15 / 290), where the old convention would read 3.0 dB.
    * - 16
-     - Sign-off extracts capacitance only. With ``parasitics = "rc"`` on ``lna_top`` the first core
+     - Sign-off extracted capacitance only. With ``parasitics = "rc"`` on ``lna_top`` the first core
        layout read gm_error_pct -8.0 % and nf_max_db 3.69 dB at tt in DECT mode, against 0.02 % and
        3.16 dB with capacitance only, from about 1.7 ohm in the M0 source path and 24 ohm to the gates.
      - serious
-     - The core layout gives every finger pair its own source stripe and via stack and contacts every
-       gate at both ends, which brought the rc figures to -5.0 % and 3.67 dB. The rest is the diffusion
-       contacts and finger poly as Magic models them. Sign-off stays on capacitance only, because a
-       two-tone transient on the rc netlist ran for more than 15 minutes.
-     - Not covered in CI: ``signoff sim`` of ``gm_dect`` and ``noise_dect`` with ``parasitics = "rc"``
-       in a scratch copy. The item stands in ``signoff/pending``.
+     - Every cell is signed off with ``parasitics = "rc"``. The input row of 48 M0 and 16 MA fingers of
+       2.25 um, RFSRC sheets on metal 4 and 5 over the whole row and an RFIN pad on metal 4 set the
+       extracted gate path of ``lna_top`` at 7.5 ohm (23.2 ohm before) and the source path at 1.25 ohm.
+       VG was set again from stepped ``gm_dect`` and ``gm_bt`` runs on the rc netlist and CF centred
+       again (``doc/first_sizing.md``). On commit 487865b the rc run read gm_error_pct +0.01 % and
+       nf_max_db 3.38 dB at tt in DECT mode, where the capacitance-only netlist of the same layout read
+       +6.3 % and 3.07 dB.
+     - ``signoff run`` in CI, on the rc netlist.
    * - 17
      - With VCAS at 0.667 VDD, M0 leaves saturation at ss, 85 C and 1.62 V before gm reaches 20 mS, so
        no VG, and so no servo, can hold the DECT target there (17.5 mS at most in VG steps of 0.833, 0.87
        and 0.90 V).
      - serious
      - VCAS is 0.75 VDD.
-     - ``gm_dect`` at ss with VG raised by hand reaches 20 mS at 0.864 V (``doc/first_sizing.md``).
+     - ``gm_dect`` at ss with VG stepped reaches 20 mS at 0.864 V (``doc/first_sizing.md``).
        The crossing runs of the servo (build step 8) will cover it in CI.
    * - 18
      - The first 24 um switch put 38 ohm in series with CX and gave about 18 % of the output noise at ss,
@@ -140,15 +144,16 @@ yet says so and names the build step that will cover it, and its item stands in 
      - ``noise_dect`` and ``noise_bt`` in ``signoff run``.
    * - 19
      - The gate resistance of M0 is simulated by nothing: the kit models set rgatemod = 0 and the
-       extraction has no resistance under a gate. By hand, 24 fingers of 4.5 um fed from both ends give
-       about 5 ohm, and 5 ohm put between Lg and RFIN in a copy of the ``noise_dect`` deck raised NF at
-       tt from 3.18 to 3.55 dB.
+       capacitance-only extraction has no resistance under a gate. By the formula Rsh W / (12 L) per
+       finger, 24 fingers of 4.5 um fed from both ends give about 5 ohm, and 5 ohm put between Lg and
+       RFIN in a copy of the ``noise_dect`` deck raised NF at tt from 3.18 to 3.55 dB.
      - serious
-     - Narrower fingers of M0 (2.25 um gives about 1.25 ohm) and the gate resistance in the solver's
-       noise budget. Not made yet, so the sign-off NF is optimistic by about 0.37 dB.
-     - Not covered: the item stands in ``signoff/pending``.
+     - M0 is 48 fingers of 2.25 um, 1.26 ohm of poly by the formula, and the sign-off extraction with
+       resistance holds the gate poly of every finger (row 27).
+     - ``tests/gate_resistance.test`` holds the formula to a hand figure, and ``signoff run`` simulates
+       the rc netlist.
    * - 20
-     - At ss, 1.62 V and 85 C, with gm held by hand at 20 mS, M0 and M1 leave saturation at the block's
+     - At ss, 1.62 V and 85 C, with VG set from stepped runs of ``gm_dect`` to hold 20 mS, M0 and M1 leave saturation at the block's
        own P1dB (-15.6 dBm on the schematic: M1 -41 mV and M0 -9 mV at the worst instant), while both
        keep 63 to 136 mV at -20 dBm.
      - moderate
@@ -188,3 +193,40 @@ yet says so and names the build step that will cover it, and its item stands in 
      - minor
      - ``sparam_dect`` and ``sparam_bt`` also print delta_max, the largest |S11 S22 - S12 S21|.
      - ``signoff run``: 0.75 and 0.76 at tt, 0.69 and 0.70 at ff, with k at least 5.3.
+   * - 26
+     - With an even number of diffusion contacts placed exactly symmetric about the middle of a finger,
+       Magic's resistance extraction gave each finger about twice the resistance of its contacts, and
+       the extracted M0 source path of the 48-finger row read 2.2 ohm.
+     - minor
+     - Every contact column of the input row sits 10 nm below the middle of its finger, with the same
+       number of cuts, which brought the extracted source path to 1.2 ohm. The drawn devices are the
+       same. The reason is written beside the contacts in ``layout/lna_core.tcl``.
+     - Not covered by a test. Found by a sweep of the contact offset with ``signoff extract``.
+   * - 27
+     - With ``parasitics = "rc"`` the extraction does hold the gate poly of every M0 finger, tied at
+       the middle of the finger, about W / (4 L) squares where the distributed line has W / (12 L).
+       The extracted gate path of ``lna_core`` reads 7.4 ohm from RFIN, against 1.26 ohm of poly by
+       the distributed formula, so a gate resistor in the input network of the benches counts the poly
+       twice.
+     - moderate
+     - The benches add no gate resistor. ``benches/gate_resistance.tcl`` keeps the distributed value
+       for the noise budget. The sign-off gate resistance is the extracted one, which is pessimistic.
+     - ``tests/gate_resistance.test`` holds the distributed value to a hand figure. Its case
+       ``network``, which required the bench resistor, fails and is listed in ``tests/misses``.
+   * - 28
+     - The rc netlist of the 48-finger ``lna_top`` holds about 18,000 resistors, 15,700 of them on VSS
+       (1,642 in all before), and the transient benches ran about eight times slower: a short
+       ``p1db_dect`` hit the 30 minute limit of a run after 8 of 16 steps. ngspice 45 refuses .noise
+       under KLU.
+     - moderate
+     - Every deck but the two noise decks sets ``.options klu``, which reads the same figures, and the
+       transient decks are shortened as ``doc/linearity_benches.md`` records.
+     - ``signoff run`` in CI, within its time.
+   * - 29
+     - In Bluetooth mode the two-tone IIP3 falls as the tones spread, by 0.45 dB from fc +- 5 MHz to
+       fc +- 25 MHz at tt, because the beat at the spacing stands only 20 dB under the tones at RFOUT.
+     - minor
+     - ``ip3_bt`` keeps its tones at fc +- 10 MHz with a 100 ns record and a 10 ps step cap, which
+       reads 0.28 dB under the fc +- 5 MHz bench on the 48-finger layout. ``ip3_dect`` uses
+       fc +- 25 MHz, which read 0.13 dB under it on the first layout.
+     - ``doc/linearity_benches.md``, from ``signoff sim`` runs at tt.

@@ -1,7 +1,7 @@
 # First sizing
 
 The first sizes of `lna_core`, `lna_band_switch` and the VCAS divider come from the equations of the
-multistandard adaptive LNA thesis, sections 7.2 and 7.5, evaluated by hand with a few single-device
+multistandard adaptive LNA thesis, sections 7.2 and 7.5, worked out from the equations with a few single-device
 ngspice runs at tt, 27 C. They stand in `design/lna_params.tcl` and `design/lna_params.spice` until
 `oroma solve`, `oroma trim` and `oroma emit` exist.
 
@@ -28,8 +28,9 @@ the gm must scale by the same ratio to keep Re(Zin) at 50 ohm (thesis section 7.
 
 ## Input device
 
-M0 is 3 units (N = 3) of 8 fingers of 4.5 um at L = 0.15 um, 108 um in all, and the replica MA is one
-unit. A single-device run with VDS = 0.5 V gave these points:
+M0 is 3 units (N = 3) of 16 fingers of 2.25 um at L = 0.15 um, 108 um in all, and the replica MA is one
+unit. The first sizing used 8 fingers of 4.5 um a unit, and a single-device run of that M0 with
+VDS = 0.5 V gave these points:
 
 | VGS | ID | gm |
 |---|---|---|
@@ -39,7 +40,12 @@ unit. A single-device run with VDS = 0.5 V gave these points:
 
 so the DECT target needs VGS of about 0.81 V and the Bluetooth target about 0.765 V. The Cgg of M0,
 taken from the AC gate current at 1 GHz, is 120 fF at VGS = 0.64 V and about 135 fF at the DECT bias.
-The cascode M1 has the same size as M0, and MAC the same as MA.
+The cascode M1 has the same size as M0 and MAC the same as MA, in 24 and 8 fingers of 4.5 um.
+
+The fingers of M0 and MA were narrowed to 2.25 um so that the gate poly of M0 adds about 1.26 ohm
+(48.2 ohm/sq x 2.25 / (12 x 0.15) per finger, 48 fingers, from `tclsh benches/gate_resistance.tcl`),
+where 24 fingers of 4.5 um gave 5.0 ohm. At the same VG the narrower fingers gave about 10 % less gm
+on the schematic.
 
 ## Band switch
 
@@ -74,47 +80,63 @@ Cin is about 19 times the DECT total of 530 fF.
 
 ## Changes made in simulation
 
-These changes were made by hand in ngspice runs through `signoff sim` on the extracted `lna_top`
+These changes were chosen from stepped ngspice runs through `signoff sim` on the extracted `lna_top`
 (capacitance only), with the sizes of the table typed into both parameter files.
 
 | Change | Reason | Run that showed it |
 |---|---|---|
 | VCAS from 0.667 VDD to 0.75 VDD | At ss, 85 C and 1.62 V, M0 left saturation before gm reached 20 mS: raising VG from 0.87 to 0.90 V lowered gm from 17.5 to 17.1 mS with VCAS at 1.08 V. With VCAS at 1.215 V the target is reached at VG = 0.864 V. | `gm_dect` at ss with VG stepped |
 | MSW from 24 um to 72 um (24 fingers of 3 um) | A noise breakdown of `noise_dect` at ss with gm held at 20 mS gave the switch about 18 % of the output noise. On the schematic, NF at tt fell from 3.22 to 2.93 dB. | `.noise` with per-device output in the run folder of `noise_dect`, and `noise_dect --schematic` at tt for 24, 48, 72 and 96 um |
-| VCAS from 0.75 VDD to 0.77 VDD | At ss, 1.62 V and 85 C, with gm held by hand at 20 mS and a one-tone input of -20 dBm, M0 kept 63 mV and M1 136 mV above saturation. A higher VCAS moves margin from M1 to M0, and 0.77 VDD was estimated by hand to leave about 100 mV on each. The margins at 0.77 VDD were not simulated. | one-tone transient of `p1db_dect` on the schematic, with vds - vdsat of M0 and M1 at the worst instant |
+| VCAS from 0.75 VDD to 0.77 VDD | At ss, 1.62 V and 85 C, with VG set from stepped runs of `gm_dect` to hold gm at 20 mS and a one-tone input of -20 dBm, M0 kept 63 mV and M1 136 mV above saturation. A higher VCAS moves margin from M1 to M0, and 0.77 VDD was estimated to leave about 100 mV on each by moving the 32 mV rise of VCAS at 1.62 V from the margin of M1 to that of M0. The margins at 0.77 VDD were not simulated. | one-tone transient of `p1db_dect` on the schematic, with vds - vdsat of M0 and M1 at the worst instant |
 | VG 0.8187 V (DECT) and 0.7626 V (Bluetooth) | The gm figure is the AC drain current over the gate-source voltage, which reads 8 % below the device gm of M0 at the first VG because of M0's output conductance through the cascode. VG now gives gm_error_pct within 0.13 % at tt. | `gm_dect` and `gm_bt` at tt |
 | CF 7.9 um and CX 11.84 um (W = L) | The extracted block adds the MiM plate fringe and wiring to RFIN and to the CX bottom plate, and the wider switch adds off capacitance, so the Bluetooth minimum sat at 2.31 GHz. With these sizes the minima sit at 1897.5 MHz (-21.7 dB) and 2395 MHz (-25.7 dB). | a 281-point .sp sweep from 1.8 to 2.5 GHz at tt, in a scratch copy of `sparam_dect` and `sparam_bt` |
+
+| M0 and MA in fingers of 2.25 um (16 a unit) | The gate poly of 24 fingers of 4.5 um gave about 5 ohm, which raised NF at tt by about 0.37 dB in a copy of the noise deck. | `tclsh benches/gate_resistance.tcl`, and the rc extraction of `lna_top` |
+| VG 0.8468 V (DECT) and 0.7786 V (Bluetooth) | On the rc netlist of the new row gm_dect read -5.65 % and gm_bt -3.83 % at the VG that centred the schematic. A 10 mV step of VG moved the bench gm by 1.02 mS in DECT mode and 1.08 mS in Bluetooth mode, and the two VG values were interpolated from those steps. They read +0.01 % and -0.05 %. | `gm_dect` and `gm_bt` at tt on the rc netlist, at two VG values each |
+| CF 7.2 um (W = L) | The narrower, longer row added wiring capacitance on RFIN, and on the rc netlist the minima sat at 1862 MHz and 2322 MHz, both 21 fF of total capacitance too high. CF was cut by that amount (2.0 fF/um^2 and 0.15 fF/um of edge), and CX kept. The minima now sit at 1902 MHz (-21.8 dB) and 2394 MHz (-28.0 dB). | a 351-point .sp sweep from 1.8 to 2.5 GHz at tt on the rc netlist, in a scratch copy of `sparam_dect` and `sparam_bt` |
 
 `oroma trim` will make the last of these steps once it exists.
 
 ## Figures of the extracted block
 
-These figures come from `signoff run signoff/lna.toml` on commit b0db760 (2026-12-23), on the
-extracted `lna_top` with capacitance only, VG fixed at 0.8187 V (DECT) and 0.7626 V (Bluetooth). The
-limits are those of `signoff/lna.limits.toml`, and every figure that misses its limit stands in
-`signoff/pending` with its reason.
+These figures come from `signoff run signoff/lna.toml` on commit 487865b (2026-12-24), on the
+extracted `lna_top` with wiring resistance and capacitance (rc), VG fixed at 0.8468 V (DECT) and
+0.7786 V (Bluetooth). The c columns come from `signoff run signoff/lna.toml --only spec` on the same
+layout and VG with `parasitics = "rc"` taken out of a scratch copy, on the work tree of commit
+c9a70f4, whose `ip3_bt` capped the step at 5 ps. The limits are those of `signoff/lna.limits.toml`,
+and every figure that misses its limit stands in `signoff/pending` with its reason.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| s11_dect (dB) | -21.08 | -15.05 | -9.61 | at most -10 |
-| s11_bt (dB) | -24.13 | -16.37 | -10.16 | at most -10 |
-| gain_dect (dB) | 19.73 | 18.73 | 20.39 | at least 15 |
-| gain_bt (dB) | 17.78 | 16.71 | 19.48 | at least 10 |
-| nf_dect (dB) | 3.18 | 4.56 | 2.02 | at most 4 |
-| nf_bt (dB) | 3.30 | 4.48 | 2.09 | at most 5 |
-| iip3_dect (dBm) | -1.99 | -2.32 | -2.65 | at least -10 |
-| iip3_bt (dBm) | 2.73 | -5.03 | -5.99 | at least -10 |
-| idd_dect at 1.8 V (mA) | 2.44 | 2.08 | 4.09 | at most 5 |
-| idd_bt at 1.8 V (mA) | 1.26 | 1.09 | 2.18 | at most 2 |
-| gm_dect (%) | -0.08 | -20.3 | +72.3 | within 5 |
-| gm_bt (%) | 0.13 | -21.6 | +102.2 | within 5 |
-| p1db_dect (dBm, stretch) | -12.28 | -12.69 | -13.76 | at least -20 |
-| p1db_bt (dBm, stretch) | -9.04 | -9.10 | -14.06 | at least -20 |
-| k_dect (stretch) | 10.2 | 14.4 | 5.3 | above 1 |
-| k_bt (stretch) | 13.8 | 18.1 | 7.9 | above 1 |
+| Figure | tt rc | tt c | ss rc | ss c | ff rc | ff c | Limit |
+|---|---|---|---|---|---|---|---|
+| s11_dect (dB) | -21.21 | -20.76 | -15.76 | -15.78 | -12.29 | -11.72 | at most -10 |
+| s11_bt (dB) | -25.24 | -26.00 | -17.13 | -17.16 | -15.29 | -14.89 | at most -10 |
+| gain_dect (dB) | 19.88 | 20.03 | 18.73 | 18.99 | 20.20 | 20.21 | at least 15 |
+| gain_bt (dB) | 17.93 | 18.10 | 16.93 | 17.18 | 18.69 | 18.72 | at least 10 |
+| nf_dect (dB) | 3.38 | 3.07 | 4.77 | 4.41 | 2.32 | 2.07 | at most 4 |
+| nf_bt (dB) | 3.45 | 3.22 | 4.58 | 4.32 | 2.45 | 2.27 | at most 5 |
+| iip3_dect (dBm) | -2.51 | -2.30 | -3.37 | -3.08 | -3.26 | -3.06 | at least -10 |
+| iip3_bt (dBm) | -2.18 | -0.55 | -2.07 | -0.85 | -5.10 | -4.50 | at least -10 |
+| idd_dect at 1.8 V (mA) | 2.79 | 2.90 | 2.44 | 2.52 | 3.22 | 3.38 | at most 5 |
+| idd_bt at 1.8 V (mA) | 1.35 | 1.38 | 1.23 | 1.26 | 1.46 | 1.50 | at most 2 |
+| gm_dect (%) | +0.01 | +6.30 | -21.74 | -17.77 | +33.22 | +44.19 | within 5 |
+| gm_bt (%) | -0.05 | +4.12 | -20.87 | -18.21 | +33.67 | +40.93 | within 5 |
+| p1db_dect (dBm, stretch) | -13.13 | -12.97 | -13.59 | -13.39 | -13.13 | -12.95 | at least -20 |
+| p1db_bt (dBm, stretch) | -9.96 | -9.67 | -10.47 | -9.95 | -11.25 | -10.74 | at least -20 |
+| k_dect (stretch) | 8.13 | 8.04 | 11.36 | 11.22 | 5.85 | 5.77 | above 1 |
+| k_bt (stretch) | 10.97 | 11.04 | 14.04 | 14.11 | 9.18 | 9.26 | above 1 |
 
-The ss and ff columns show a block whose gm is not held, because the servo is not built. With VG set by
-hand to hold the DECT gm at ss, NF read 4.16 dB, so the noise row needs more than the servo. The 40-sample
-mismatch rows pass at tt with the ideal VG source (gm_dect -3.05 to +2.99 %, gm_bt -4.23 to +4.90 % as
-mean minus and plus three sigma); they measure M0 alone until the servo exists. In an earlier run on a
-stale layout gm_bt_mc read -5.81 %, so that row is marginal.
+VG was set on the rc netlist, so the c columns read the gm 4 to 6 % high at tt, and with it a higher
+current. The wiring resistance costs about 0.3 dB of NF in both modes at every corner, 0.15 to
+0.25 dB of gain and 0.2 to 0.3 dB of IIP3 in DECT mode. The Bluetooth IIP3 of the rc column is also
+the 10 ps step cap's, about 0.12 dB under the 5 ps cap of the c column (`doc/linearity_benches.md`).
+
+The ss and ff columns show a block whose gm is not held, because the servo is not built. In an
+earlier run of the first layout on the capacitance-only netlist, with VG set from stepped runs of
+`gm_dect` to hold the DECT gm at ss, NF still read 4.16 dB, so the noise row needs more than the
+servo. The 40-sample mismatch rows pass at tt with the ideal VG source (gm_dect -2.59 to +2.60 %,
+gm_bt -4.09 to +4.54 % as mean minus and plus three sigma on the rc netlist); they measure M0 alone
+until the servo exists, and gm_bt_mc is marginal.
+
+In this run the fault input_w_half_s11 (half the M0 and MA fingers) moves s11_dect to -8.64 dB at ff
+and switch_drain_open (the via from MSW to CX cut) to -3.15 to -2.62 dB, so both are caught.
+input_w_half_gain is not: gain_dect reads 17.49, 16.75 and 17.27 dB at tt, ss and ff.
