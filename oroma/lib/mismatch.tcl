@@ -354,7 +354,7 @@ proc mismatch::run {out work} {
     puts $channel "# The length term follows the kit, whose nfet_01v8 threshold spread grows at short L; the points span W of 2 to 40 um and L of 0.15 to 2 um, and the fit is not meant for narrower devices."
     puts $channel "# The VT fit is weighted least squares in sigma * sqrt(W L) against 1/L, and the beta fit a line through the origin in 1/sqrt(W L); both weight each point by the inverse square of its fitted sigma."
     puts $channel "# A residual is the RMS relative deviation of the points from their fit."
-    puts $channel "# The kit varies VT only. The beta mismatch found here follows from it through the threshold term of the BSIM4 mobility degradation, so it is not independent of delta VT (see correlation)."
+    puts $channel "# The kit's mismatch draws shift VT only (delvto). The beta mismatch found here follows delta VT at a correlation of 0.99 or more in magnitude, so it is not an independent spread; which term of the models carries it was not traced."
     puts $channel "# Units: W and L um, avt mV um, abeta % um, sigma_dvt mV, sigma_dbeta %, avt_point = sigma_dvt * sqrt(W L) in mV um, correlation of delta VT with delta beta/beta."
     puts $channel [join $fit_columns \t]
     foreach row $fits {

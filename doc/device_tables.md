@@ -96,8 +96,8 @@ The solver uses the pair-difference form for the difference between two matched 
 against M0. Use the single-device figure only for one device against a fixed reference.
 
 Abeta is not an independent spread. Its pair difference correlates with delta VT at 0.996 or more in
-magnitude at every point, because the mobility model of the kit depends on the threshold. Don't add it
-in quadrature to the threshold term.
+magnitude at every point, so it follows from the threshold shift, although which term of the models
+carries it was not traced. Don't add it in quadrature to the threshold term.
 
 `oroma/tests/mismatch.test` holds the fit to direct runs of 200 pairs at sizes that are not fit points.
 In the run of this table, nfet_01v8 read 5.37 mV at 4/0.3 against 5.22 mV from the fit (+3.0 %) and
