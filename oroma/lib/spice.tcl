@@ -35,6 +35,43 @@ proc spice::prepare {folder} {
     close $channel
 }
 
+# Give the model lines of one corner of the limits file, with its resistor and capacitor corner
+proc spice::corner_models {corner} {
+    set combined [file join [kit_tech] combined]
+    set process [dict get $corner process]
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process corner $process"
+    }
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
+    foreach {kind value} [list res $res cap $cap] {
+        if {$value ni {nom low high}} {
+            error "unknown $kind corner $value"
+        }
+    }
+    set rescap [expr {$res eq "nom" && $cap eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
+    if {($res eq "nom") != ($cap eq "nom")} {
+        error "resistor and capacitor corners must both be nominal or both not: $res $cap"
+    }
+    set lines {
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"
+    }
+    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/$rescap.spice rescap/${rescap}__lin.spice]
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file readable $path]} {
+            error "kit model file missing: $path"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
 # Write a deck into the run folder and run ngspice in batch mode there
 proc spice::run {folder deck {name run}} {
     if {[auto_execok ngspice] eq ""} {

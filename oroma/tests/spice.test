@@ -60,4 +60,27 @@ test run-good {a plain divider runs and its raw file reads} -body {
     format %.4f [lindex [spice::column $raw v(b)] 0]
 } -result 0.7500
 
+# Give the model lines of a corner
+
+test corner-models-slow {the slow corner of the limits file takes the high resistor and capacitor files} -body {
+    set lines [spice::corner_models {name ss process ss vdd 1.62 temp 85 res high cap high}]
+    list [llength $lines] [file tail [lindex $lines 5]] [file tail [lindex $lines end]]
+} -result {18 parameters_fet_ss.spice res_high__cap_high__lin.spice}
+
+test corner-models-typical {a corner without res and cap takes the typical files} -body {
+    file tail [lindex [spice::corner_models {name tt process tt temp 27}] end-1]
+} -result res_typical__cap_typical.spice
+
+test corner-models-unknown-process {an unknown process corner fails} -body {
+    spice::corner_models {name x process nokit temp 27}
+} -returnCodes error -result {unknown process corner nokit}
+
+test corner-models-mixed {a nominal resistor corner with a high capacitor corner fails} -body {
+    spice::corner_models {name x process tt temp 27 res nom cap high}
+} -returnCodes error -match glob -result {resistor and capacitor corners must both*}
+
+test corner-models-garbled {a garbled capacitor corner fails} -body {
+    spice::corner_models {name x process tt temp 27 res high cap hihg}
+} -returnCodes error -result {unknown cap corner hihg}
+
 cleanupTests
