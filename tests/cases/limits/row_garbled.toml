@@ -1,0 +1,4 @@
+# A row with a garbled bar
+[[spec]]
+name = "nf_dect"
+max = four
