@@ -5,7 +5,9 @@ namespace eval characterise {
     variable lengths {0.15 0.18 0.25 0.5 1}
     variable finger_width 2.5
     variable frequency 1e6
-    variable columns {l vds vgs id_w gm_id ft cgg_w gds_id}
+    variable noise_frequency 2e9
+    variable boltzmann 1.380649e-23
+    variable columns {l vds vgs id_w gm_id ft cgg_w gds_id sid_gm}
 }
 
 # Give the bias steps of the tables
@@ -27,29 +29,49 @@ proc characterise::stem {device process temp} {
     return [format "%s_%s_%s" $device $process [string map {- m} $temp]]
 }
 
-# Write the deck that biases one device for every point of the grid, with the gate or the drain driven
+# Write the deck that biases one device for every point of the grid, with the gate or the drain driven or for noise
 proc characterise::deck {device process temp driven} {
     variable finger_width
     variable frequency
+    variable noise_frequency
     set grid [grid]
     set sign [expr {$device eq "pfet_01v8" ? -1 : 1}]
     set gate_ac [expr {$driven eq "gate" ? "ac 1" : "ac 0"}]
     set drain_ac [expr {$driven eq "drain" ? "ac 1" : "ac 0"}]
 
     # Lower gmin, because 1e-12 S across the junctions hides the subthreshold current of a cold pfet
-    set lines [list "* $device at $process and $temp C, $driven driven" \
+    set title [expr {$driven eq "noise" ? "noise" : "$driven driven"}]
+    set lines [list "* $device at $process and $temp C, $title" \
         ".lib [spice::kit_library] $process" ".temp $temp" ".option gmin=1e-15"]
     set index 0
     foreach l [dict get $grid l] {
         foreach vds [dict get $grid vds] {
             foreach vgs [dict get $grid vgs] {
-                lappend lines \
-                    "Vg$index g$index 0 dc [expr {$sign * $vgs}] $gate_ac" \
-                    "Vd$index d$index 0 dc [expr {$sign * $vds}] $drain_ac" \
-                    "X$index d$index g$index 0 0 sky130_fd_pr__$device l=$l w=$finger_width nf=1"
+                if {$driven eq "noise"} {
+                    lappend lines \
+                        "Vg$index g$index 0 dc [expr {$sign * $vgs}]" \
+                        "Vd$index d$index 0 dc [expr {$sign * $vds}]" \
+                        "Vs$index d$index s$index dc 0" \
+                        "X$index s$index g$index 0 0 sky130_fd_pr__$device l=$l w=$finger_width nf=1" \
+                        "F$index 0 out Vs$index 1"
+                } else {
+                    lappend lines \
+                        "Vg$index g$index 0 dc [expr {$sign * $vgs}] $gate_ac" \
+                        "Vd$index d$index 0 dc [expr {$sign * $vds}] $drain_ac" \
+                        "X$index d$index g$index 0 0 sky130_fd_pr__$device l=$l w=$finger_width nf=1"
+                }
                 incr index
             }
         }
+    }
+
+    # Sum every drain current into one noiseless ohm, and list each device's part of the output noise
+    # The dummy source is only the input that .noise asks for, and nothing is connected to it.
+    if {$driven eq "noise"} {
+        lappend lines "Rout out 0 1 noisy=0" "Vdummy in 0 dc 0 ac 1" ".control" "set filetype=ascii" \
+            "noise v(out) vdummy lin 1 $noise_frequency $noise_frequency 1" "setplot noise1" \
+            "write noise.raw" ".endc" ".end"
+        return [join $lines \n]
     }
     lappend lines ".control" "set filetype=ascii"
     if {$driven eq "gate"} {
@@ -80,17 +102,29 @@ proc characterise::current {values source path} {
     return [dict get $values i($source)]
 }
 
+# Give one device's output noise density of a noise point dict
+proc characterise::noise_density {values device index path} {
+    set name onoise.m.x$index.msky130_fd_pr__$device
+    if {![dict exists $values $name]} {
+        error "$path: $name missing"
+    }
+    return [dict get $values $name]
+}
+
 # Turn the raw files into table rows
-proc characterise::rows {folder} {
+proc characterise::rows {folder device temp} {
     variable finger_width
     variable frequency
+    variable boltzmann
     set grid [grid]
     set op [point [file join $folder gate_op.raw]]
     set gate [point [file join $folder gate_ac.raw]]
     set drain [point [file join $folder drain_ac.raw]]
+    set noise [point [file join $folder noise.raw]]
 
     # The driven source is at the positive terminal, so its current is minus the device current
     set omega [expr {2 * acos(-1.0) * $frequency}]
+    set four_kt [expr {4 * $boltzmann * ($temp + 273.15)}]
     set rows {}
     set index 0
     foreach l [dict get $grid l] {
@@ -103,12 +137,20 @@ proc characterise::rows {folder} {
                 if {$id <= 0 || $gm <= 0 || $cgg <= 0 || $gds <= 0} {
                     error "$folder: point $index (l $l, vds $vds, vgs $vgs) has no current, gm, gds or Cgg"
                 }
+
+                # Square the density on the one ohm load, which carries the whole drain noise current
+                set density [lindex [noise_density $noise $device $index noise.raw] 0]
+                if {!($density > 0 && $density < Inf)} {
+                    error "$folder: point $index (l $l, vds $vds, vgs $vgs) has no finite drain noise ($density)"
+                }
+                set sid [expr {$density * $density}]
                 lappend rows [list $l $vds $vgs \
                     [format %.6g [expr {$id / $finger_width}]] \
                     [format %.6g [expr {$gm / $id}]] \
                     [format %.6g [expr {$gm / (2 * acos(-1.0) * $cgg)}]] \
                     [format %.6g [expr {$cgg / $finger_width}]] \
-                    [format %.6g [expr {$gds / $id}]]]
+                    [format %.6g [expr {$gds / $id}]] \
+                    [format %.6g [expr {$sid / ($four_kt * $gm)}]]]
                 incr index
             }
         }
@@ -122,6 +164,7 @@ proc characterise::run {device process temp out work} {
     variable columns
     variable finger_width
     variable frequency
+    variable noise_frequency
     if {$device ni $devices} {
         error "unknown device $device, expected one of: $devices"
     }
@@ -132,10 +175,10 @@ proc characterise::run {device process temp out work} {
     set folder [file join $work $stem]
     puts "characterise: $stem in $folder"
     spice::prepare $folder
-    foreach driven {gate drain} {
+    foreach driven {gate drain noise} {
         spice::run $folder [deck $device $process $temp $driven] $driven
     }
-    set rows [rows $folder]
+    set rows [rows $folder $device $temp]
 
     file mkdir $out
     set path [file join $out $stem.tsv]
@@ -143,8 +186,8 @@ proc characterise::run {device process temp out work} {
     # Write beside the table and rename, so that a reader never sees half a table
     set channel [open $path.part w]
     puts $channel "# generated by oroma characterise (oroma/lib/characterise.tcl): tclsh oroma/oroma.tcl characterise $device $process $temp"
-    puts $channel "# device $device process $process temp $temp wf $finger_width frequency $frequency points [llength $rows]"
-    puts $channel "# units l um, vds V, vgs V, id_w A/um, gm_id 1/V, ft Hz, cgg_w F/um, gds_id 1/V; pfet voltages and current as magnitudes"
+    puts $channel "# device $device process $process temp $temp wf $finger_width frequency $frequency noise_frequency $noise_frequency points [llength $rows]"
+    puts $channel "# units l um, vds V, vgs V, id_w A/um, gm_id 1/V, ft Hz, cgg_w F/um, gds_id 1/V, sid_gm 1 (Sid / 4kTgm at $noise_frequency Hz); pfet voltages and current as magnitudes"
     puts $channel [join $columns \t]
     foreach row $rows {
         puts $channel [join $row \t]

@@ -11,14 +11,19 @@ set gmid [file join $root tests cases gmid]
 file mkdir [file join $root build tests characterise]
 configure -tmpdir [file join $root build tests characterise]
 
-# Run one nfet_01v8 of the table's finger width at one bias and give the raw files
-proc single_device {name vgs vds analysis} {
+# Run one nfet_01v8 of the table's finger width at one bias and give the raw files, with the drain fed through a load if given
+proc single_device {name vgs vds analysis {load {}}} {
     set folder [makeDirectory $name]
     spice::prepare $folder
     set width $characterise::finger_width
+    if {$load eq ""} {
+        set drain [list "Vd d 0 dc $vds"]
+    } else {
+        set drain [list "Vd supply 0 dc $vds" "Rload supply d $load noisy=0"]
+    }
     set deck [join [list "* one nfet_01v8" \
         ".lib [spice::kit_library] tt" ".temp 27" \
-        "Vg g 0 dc $vgs ac 1" "Vd d 0 dc $vds" \
+        "Vg g 0 dc $vgs ac 1" {*}$drain \
         "X1 d g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=$width nf=1" \
         ".control" "set filetype=ascii" "op" \
         "let cgg_op = @m.x1.msky130_fd_pr__nfet_01v8\[cgg\]" \
@@ -110,11 +115,80 @@ test dc-second-simulation {ID/W, gm/ID and gds/ID of the table agree with the op
     set problems
 } -result {}
 
+# Characterise nfet_01v8 at tt and 27 C once and give the output and run folders
+proc regenerated {} {
+    global regenerated
+    if {![info exists regenerated]} {
+        set out [makeDirectory regenerated]
+        set work [makeDirectory work]
+        puts "  characterise nfet_01v8 tt 27 into $out"
+        characterise::run nfet_01v8 tt 27 $out $work
+        set regenerated [list $out [file join $work nfet_01v8_tt_27]]
+    }
+    return $regenerated
+}
+
+# Copy the raw files of the regenerated run and set the noise density of one device in noise.raw
+proc noise_case {name index density} {
+    puts "  $name: raw files of the regenerated run, device $index at $density"
+    set folder [makeDirectory $name]
+    set run [lindex [regenerated] 1]
+    foreach file {gate_op.raw gate_ac.raw drain_ac.raw noise.raw} {
+        file copy -force [file join $run $file] $folder
+    }
+    set path [file join $folder noise.raw]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Find the device's variable, whose value sits that many lines below the Values line
+    set variable [lsearch -regexp $lines "^\\s*\\d+\\s+onoise\\.m\\.x$index\\.msky130_fd_pr__nfet_01v8\\s"]
+    set values [lsearch -exact $lines Values:]
+    if {$variable < 0 || $values < 0} {
+        error "$path: device $index or the Values line missing"
+    }
+    set number [lindex [regexp -all -inline {\S+} [lindex $lines $variable]] 0]
+    lset lines [expr {$values + 1 + $number}] "\t$density"
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+# Give the row index of one bias point of the grid
+proc grid_index {l vds vgs} {
+    set grid [characterise::grid]
+    set vds_count [llength [dict get $grid vds]]
+    set vgs_count [llength [dict get $grid vgs]]
+    set position [list [lsearch -real [dict get $grid l] $l] [lsearch -real [dict get $grid vds] $vds] \
+        [lsearch -real [dict get $grid vgs] $vgs]]
+    if {-1 in $position} {
+        error "l $l, vds $vds, vgs $vgs is not a grid point"
+    }
+    lassign $position l_index vds_index vgs_index
+    return [expr {($l_index * $vds_count + $vds_index) * $vgs_count + $vgs_index}]
+}
+
+test sid-second-simulation {sid_gm of the table equals the drain noise through a 10 ohm load over 4kT gm of the operating point within 3 %} -body {
+    set load 10
+    lassign [single_device sid 0.8 0.5 "noise v(d) vg lin 1 2g 2g\nsetplot noise1" $load] raw values
+    set density [lindex [spice::column $raw onoise_spectrum] 0]
+    set sid [expr {$density * $density / ($load * $load)}]
+    set gm [dict get $values gm_op]
+    set second [expr {$sid / (4 * $characterise::boltzmann * 300.15 * $gm)}]
+    set table [table::value $typical sid_gm 0.15 0.5 0.8]
+    puts [format "  sid_gm %.4f from the table, %.4f from the load noise (Sid %.4g A^2/Hz, gm %.4g S)" \
+        $table $second $sid $gm]
+    expr {abs($table / $second - 1) < 0.03 ? "ok" : "table $table, load noise $second"}
+} -result ok
+
+test sid-range {sid_gm of nfet_01v8 at tt and 27 C, L 0.15, VDS 0.5 V and VGS 0.8 V lies between 0.5 and 5} -body {
+    set value [table::value $typical sid_gm 0.15 0.5 0.8]
+    expr {$value > 0.5 && $value < 5 ? "ok" : "sid_gm $value"}
+} -result ok
+
 test regenerate-table {characterise remakes nfet_01v8_tt_27 byte for byte} -body {
-    set out [makeDirectory regenerated]
-    set work [makeDirectory work]
-    puts "  characterise nfet_01v8 tt 27 into $out"
-    characterise::run nfet_01v8 tt 27 $out $work
+    set out [lindex [regenerated] 0]
     set channel [open [file join $out nfet_01v8_tt_27.tsv] rb]
     set fresh [read $channel]
     close $channel
@@ -142,7 +216,45 @@ test unknown-device {an unknown device fails} -body {
 } -returnCodes error -match glob -result {unknown device nokit_nfet*}
 
 test rows-missing-raw {rows fail when a raw file is missing} -body {
-    characterise::rows [makeDirectory empty_run]
+    characterise::rows [makeDirectory empty_run] nfet_01v8 27
 } -returnCodes error -match glob -result {raw file missing*}
+
+test rows-missing-noise {rows fail when noise.raw is missing} -body {
+    set folder [noise_case missing_noise 0 1e-12]
+    file delete [file join $folder noise.raw]
+    characterise::rows $folder nfet_01v8 27
+} -returnCodes error -match glob -result {raw file missing*noise.raw}
+
+test rows-missing-device-noise {rows fail when one device is missing from noise.raw} -body {
+    set folder [noise_case missing_device 0 1e-12]
+    set path [file join $folder noise.raw]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list "\tonoise.m.x7.msky130_fd_pr__nfet_01v8\t" "\tonoise.m.x7.other\t"] $text]
+    close $channel
+    characterise::rows $folder nfet_01v8 27
+} -returnCodes error -match glob -result {*noise.raw: onoise.m.x7.msky130_fd_pr__nfet_01v8 missing}
+
+test rows-wrong-device-noise {rows of an nfet run read as a pfet fail} -body {
+    characterise::rows [noise_case wrong_device 0 1e-12] pfet_01v8 27
+} -returnCodes error -match glob -result {*noise.raw: onoise.m.x0.msky130_fd_pr__pfet_01v8 missing}
+
+set index [grid_index 0.15 0.5 0.8]
+foreach {name density} {zero 0.0 negative -3.2e-12 garbled nan} {
+    test rows-noise-$name "rows fail on a $name drain noise density" -body {
+        characterise::rows [noise_case noise_$name $index $density] nfet_01v8 27
+    } -returnCodes error -match glob \
+        -result "*point $index (l 0.15, vds 0.5, vgs 0.8) has no finite drain noise ($density)"
+}
+
+test rows-noise-small {rows take a small positive drain noise density and give its sid_gm} -body {
+    set rows [characterise::rows [noise_case noise_small $index 1e-20] nfet_01v8 27]
+    set row [lindex $rows $index]
+    set gm [expr {[lindex $row 3] * $characterise::finger_width * [lindex $row 4]}]
+    set expected [expr {1e-40 / (4 * $characterise::boltzmann * 300.15 * $gm)}]
+    expr {abs([lindex $row 8] / $expected - 1) < 1e-4 ? "ok" : "sid_gm [lindex $row 8], expected $expected"}
+} -result ok
 
 cleanupTests
