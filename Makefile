@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TABLES := $(shell tclsh oroma/oroma.tcl characterise --list)
 GMID := $(TABLES:%=tests/cases/gmid/%.tsv)
 
-.PHONY: all design netlists layout signoff test clean tables FORCE
+.PHONY: all design netlists layout signoff test clean tables solve FORCE
 
 all: netlists layout
 
@@ -48,6 +48,10 @@ tests/cases/gmid/%.tsv: FORCE
 
 tests/cases/mismatch/avt.tsv: FORCE
 	tclsh oroma/oroma.tcl fit-avt
+
+# Size the LNA and write the n study
+solve: netlists
+	tclsh oroma/oroma.tcl solve
 
 # Compute the M0 gate resistance of the drawn fingers
 benches/gate_resistance.spice: benches/gate_resistance.tcl design/lna_params.tcl

@@ -1,14 +1,16 @@
 # OROMA command line
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice limits characterise mismatch} {
+foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study} {
     source [file join $root oroma lib $library.tcl]
 }
+source [file join $root benches gate_resistance.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh oroma/oroma.tcl characterise DEVICE PROCESS TEMP ?--out DIR? ?--work DIR?"
     puts stderr "       tclsh oroma/oroma.tcl characterise --list"
     puts stderr "       tclsh oroma/oroma.tcl fit-avt ?--out DIR? ?--work DIR?"
+    puts stderr "       tclsh oroma/oroma.tcl solve ?--inputs FILE? ?--out FILE? ?--work DIR? ?--doc FILE?"
     exit 2
 }
 
@@ -66,6 +68,17 @@ switch -- $command {
         }
         if {[catch {mismatch::run [dict get $values out] [dict get $values work]} message]} {
             puts stderr "fit-avt: $message"
+            exit 1
+        }
+    }
+    solve {
+        lassign [options $words {inputs oroma/inputs/lna.tcl out build/oroma/solve/lna.tcl work build/oroma/solve doc doc/n_study.md}] \
+            positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {solve::main $values "tclsh oroma/oroma.tcl solve [join $words]"} message]} {
+            puts stderr "solve: $message"
             exit 1
         }
     }

@@ -477,3 +477,70 @@ proc passives::switch {folder corner width fingers length frequency args} {
     }
     return $result
 }
+
+# Give the rise of VGS with the source raised above the body, at one current density and VDS,
+# as a list of {vsb shift}, from one .dc sweep of a device at each source voltage
+proc passives::body_shift {folder corner length current_density vds} {
+    positive length $length
+    positive "current density" $current_density
+    positive vds $vds
+    set width 2.5
+    set sources {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set lines [corner_lines $corner "body effect"]
+    lappend lines "Vg g 0 0"
+    set index 0
+    foreach vsb $sources {
+        lappend lines "Vs$index s$index 0 $vsb" "Vd$index d$index 0 [expr {$vsb + $vds}]" \
+            "X$index d$index g s$index 0 sky130_fd_pr__nfet_01v8 l=$length w=$width nf=1"
+        incr index
+    }
+    lappend lines ".control" "set filetype=ascii" "dc Vg 0 1.8 0.005" "write body.raw" ".endc" ".end"
+    spice::prepare $folder
+    spice::run $folder [join $lines \n] body
+    set raw [spice::read_raw [file join $folder body.raw]]
+    set gate [spice::column $raw v(g)]
+
+    # Find the gate voltage of the target current on each device, linearly between sweep points
+    set target [expr {$current_density * $width}]
+    set shifts {}
+    set index 0
+    foreach vsb $sources {
+        set currents [lmap value [spice::column $raw i(vd$index)] {expr {-$value}}]
+        set found {}
+        for {set point 1} {$point < [llength $currents]} {incr point} {
+            set low [lindex $currents $point-1]
+            set high [lindex $currents $point]
+            if {$low < $target && $high >= $target} {
+                set fraction [expr {($target - $low) / ($high - $low)}]
+                set found [expr {[lindex $gate $point-1] + $fraction * ([lindex $gate $point] - [lindex $gate $point-1]) - $vsb}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "$folder: the device at VSB $vsb never reaches [format %.3g $target] A"
+        }
+        if {$index == 0} {
+            set base $found
+        }
+        lappend shifts [list $vsb [expr {$found - $base}]]
+        incr index
+    }
+    return $shifts
+}
+
+# Interpolate a body shift list at one source voltage
+proc passives::shift_at {shifts vsb} {
+    set first [lindex $shifts 0 0]
+    set last [lindex $shifts end 0]
+    if {![string is double -strict $vsb] || $vsb < $first - 1e-9 || $vsb > $last + 1e-9} {
+        error "VSB $vsb lies outside the body shifts ($first to $last V)"
+    }
+    foreach low [lrange $shifts 0 end-1] high [lrange $shifts 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$vsb <= $x1 + 1e-12} {
+            return [expr {$y0 + ($vsb - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+    return [lindex $shifts end 1]
+}

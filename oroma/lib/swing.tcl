@@ -359,6 +359,9 @@ proc swing::measure {op_path tran_path tone_hz start stop} {
 # Run the one-tone transient and give the margins of M0, M1, MA and MAC
 proc swing::run {folder corner mode power_dbm overrides} {
     variable settle
+
+    # Name the folder in full, because the deck includes files from it and runs inside it
+    set folder [file normalize $folder]
     spice::prepare $folder
     lassign [deck $folder $corner $mode $power_dbm $overrides] deck tone_hz stop
     spice::run $folder $deck swing

@@ -277,4 +277,56 @@ test switch-unknown-option {an unknown option fails} -body {
     passives::switch [makeDirectory switch_option] $typical 72 24 0.15 2.4e9 junction 0
 } -returnCodes error -match glob -result {unknown switch option junction*}
 
+# Body shift of the cascode
+
+puts "measuring the body shift at tt"
+set shifts [passives::body_shift [makeDirectory body] $typical 0.15 10e-6 0.5]
+
+test body-shift-rises {the shift is zero with the source on the body and rises with VSB} -body {
+    set values [lmap pair $shifts {lindex $pair 1}]
+    list [lindex $values 0] [expr {[lindex $values 4] > 0.02 && [lindex $values 4] < 0.2}] \
+        [::tcl::mathop::< {*}$values]
+} -result {0.0 1 1}
+
+test body-shift-second-reading {a device with its source at 0.4 V and its gate raised by the shift draws the target current within 1 %} -body {
+    set folder [makeDirectory body_check]
+    spice::prepare $folder
+    set base [passives::body_shift [makeDirectory body_base] $typical 0.15 10e-6 0.5]
+    set shift [passives::shift_at $base 0.4]
+
+    # Find the gate voltage at VSB 0 by a sweep, then run the raised device alone
+    set lines [passives::corner_lines $typical "body check"]
+    lappend lines "Vg g 0 0" "Vd d 0 0.5" "X1 d g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1" \
+        ".control" "set filetype=ascii" "dc Vg 0.3 1.2 0.001" "write sweep.raw" ".endc" ".end"
+    spice::run $folder [join $lines \n] sweep
+    set raw [spice::read_raw [file join $folder sweep.raw]]
+    set gate [spice::column $raw v(g)]
+    set currents [lmap value [spice::column $raw i(vd)] {expr {-$value}}]
+    set index [lsearch -real -sorted -bisect $currents 25e-6]
+    set vgs [lindex $gate $index]
+    set lines [passives::corner_lines $typical "body check"]
+    lappend lines "Vs s 0 0.4" "Vg g 0 [expr {$vgs + 0.4 + $shift}]" "Vd d 0 0.9" \
+        "X1 d g s 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1" \
+        ".control" "set filetype=ascii" "op" "write raised.raw" ".endc" ".end"
+    spice::run $folder [join $lines \n] raised
+    set current [expr {-[lindex [spice::column [spice::read_raw [file join $folder raised.raw]] i(vd)] 0]}]
+    set reference [lindex $currents $index]
+    expr {abs($current / $reference - 1) < 0.01}
+} -result 1
+
+test body-shift-outside {a source voltage outside the shifts fails} -body {
+    passives::shift_at $shifts 0.9
+} -returnCodes error -match glob -result {VSB 0.9 lies outside*}
+
+test body-shift-interpolates {the shift between two points lies between them} -body {
+    set low [lindex $shifts 2 1]
+    set high [lindex $shifts 3 1]
+    set middle [passives::shift_at $shifts 0.25]
+    expr {$middle > $low && $middle < $high}
+} -result 1
+
+test body-shift-garbled-corner {a garbled corner fails} -body {
+    passives::body_shift [makeDirectory body_nokit] {name x process nokit temp 27} 0.15 10e-6 0.5
+} -returnCodes error -match glob -result {*nokit*}
+
 cleanupTests

@@ -1,0 +1,52 @@
+# LNA solve inputs
+
+# Mode centres and source
+set f_dect 1.9e9
+set f_bt 2.4e9
+set source_ohms 50
+
+# Off-block parts of the benches
+set q_ind 10
+set q_cap 20
+set cin_ratio 20
+set cload 100e-15
+
+# Input row, M0 in n_units units and the replica MA as one unit
+set n_units 3
+set m0_l 0.15
+set finger_widths {1.5 2.25 3.0}
+set unit_fingers {12 16 20 24 28 32}
+
+# Gate inductor over source inductor, for the study and the pick
+set n_values {1 2 4 6 9 12 16}
+
+# Cascode row, of the same width as the input row
+set m1_l 0.15
+set m1_wf 4.5
+
+# Band switch, fingers of msw_wf
+set msw_l 0.15
+set msw_wf 3.0
+set msw_widths {24 48 72 96}
+
+# Bias resistors and load (res_high_po)
+set rb_w 0.35
+set rb_l 19
+set rp_w 0.35
+set rp_l 19
+set rd_w 2.85
+set rd_lengths {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
+
+# Cascode bias divider
+set rcas_w 0.35
+set divider_current 40e-6
+set vcas_fractions {0.70 0.72 0.74 0.76 0.77 0.78 0.80 0.82 0.84}
+
+# Supply budget of the servo and bias, beside M0
+set opamp_current 0.1e-3
+set bias_current 0.05e-3
+set gm_tolerance 0.05
+
+# Margins
+set headroom 0.05
+set cf_allowance 40e-15

@@ -44,6 +44,30 @@ because the operating-point cgg of the models leaves out overlap and fringe. `do
 the method, a few figures and the fitted AVT. `make test` remakes `nfet_01v8_tt_27` and the fit and
 requires both to equal the committed files byte for byte.
 
+## Sizing
+
+`make solve` sizes the LNA core and band switch for both modes from `signoff/lna.limits.toml`, the
+device tables and the solve inputs in `oroma/inputs/lna.tcl`. It runs
+`tclsh oroma/oroma.tcl solve`, which needs the schematic netlists of `make netlists`.
+
+The solver follows the multistandard adaptive LNA thesis (sections 7.2 and 7.5 and Appendix B). For
+each M0 width and finger width it takes the largest gm_dect that both supply rows allow at every corner
+with gm 5 % above its target, then scores every n and switch width by the DECT noise figure at ss, 85 C
+with gm held. Each candidate is a small-signal network of the block and its bench parts, with M0, M1, MA
+and MAC from the tables at their own drain voltage and corner, and the switch, the MiM capacitors and
+the poly resistors from small ngspice runs of the kit. The n study then picks n, VCAS and RD are set
+for 50 mV of headroom at ss with RFOUT swinging at the P1dB bar, and CF and CX are centred at tt. A
+sizing that needs CF below zero, breaks a supply row or leaves less headroom is rejected.
+
+| Output | Contents |
+|---|---|
+| `build/oroma/solve/lna.tcl` | the result as a Tcl dict: sizes, predictions, budgets, the study and the checks |
+| `doc/n_study.md` and `doc/n_study.svg` | the n study, the noise budget, the ngspice checks, headroom and supply |
+
+The solver also runs three checks of its model against ngspice on the schematic of the committed design:
+the noise terms at tt and ss, the noise figure at three n with ideal parts, and the headroom against a
+one-tone transient. `make test` runs the first two at tt in `oroma/tests/solve.test`.
+
 ## Testbenches
 
 Every bench is a plain ngspice deck in `benches/` that signoff runs on the extracted `lna_top` at the
