@@ -30,14 +30,15 @@ proc single_device {name vgs vds analysis {load {}}} {
         "let id_op = @m.x1.msky130_fd_pr__nfet_01v8\[id\]" \
         "let gm_op = @m.x1.msky130_fd_pr__nfet_01v8\[gm\]" \
         "let gds_op = @m.x1.msky130_fd_pr__nfet_01v8\[gds\]" \
-        "print cgg_op id_op gm_op gds_op" \
+        "let vdsat_op = @m.x1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+        "print cgg_op id_op gm_op gds_op vdsat_op" \
         $analysis "write ac.raw" ".endc" ".end"] \n]
     set log [spice::run $folder $deck]
     set channel [open $log r]
     set text [read $channel]
     close $channel
     set values [dict create]
-    foreach name {cgg_op id_op gm_op gds_op} {
+    foreach name {cgg_op id_op gm_op gds_op vdsat_op} {
         if {![regexp "\\m$name\\s*=\\s*(\\S+)" $text -> value]} {
             error "$name missing from $log"
         }
@@ -115,6 +116,20 @@ test dc-second-simulation {ID/W, gm/ID and gds/ID of the table agree with the op
     set problems
 } -result {}
 
+test vdsat-second-simulation {vdsat of the table equals the vdsat of a plain operating point of a single device within 0.5 %} -body {
+    lassign [single_device vdsat 0.8 0.5 "ac lin 1 1meg 1meg"] raw values
+    set second [dict get $values vdsat_op]
+    set table [table::value $typical vdsat 0.15 0.5 0.8]
+    puts [format "  vdsat %.2f mV from the table, %.2f mV from the operating point, 2 / (gm/ID) %.2f mV" \
+        [expr {$table * 1e3}] [expr {$second * 1e3}] [expr {2e3 / [table::value $typical gm_id 0.15 0.5 0.8]}]]
+    expr {abs($table / $second - 1) < 0.005 ? "ok" : "table $table, operating point $second"}
+} -result ok
+
+test vdsat-range {vdsat of nfet_01v8 at tt and 27 C, L 0.15, VDS 0.5 V and VGS 0.8 V lies between 0.03 and 0.5 V} -body {
+    set value [table::value $typical vdsat 0.15 0.5 0.8]
+    expr {$value > 0.03 && $value < 0.5 ? "ok" : "vdsat $value"}
+} -result ok
+
 # Characterise nfet_01v8 at tt and 27 C once and give the output and run folders
 proc regenerated {} {
     global regenerated
@@ -128,30 +143,51 @@ proc regenerated {} {
     return $regenerated
 }
 
-# Copy the raw files of the regenerated run and set the noise density of one device in noise.raw
-proc noise_case {name index density} {
-    puts "  $name: raw files of the regenerated run, device $index at $density"
+# Copy the raw files of the regenerated run into a case folder
+proc run_copy {name} {
     set folder [makeDirectory $name]
     set run [lindex [regenerated] 1]
     foreach file {gate_op.raw gate_ac.raw drain_ac.raw noise.raw} {
         file copy -force [file join $run $file] $folder
     }
-    set path [file join $folder noise.raw]
+    return $folder
+}
+
+# Set the value of one variable of a one-point real raw file
+proc raw_set {path variable value} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
 
-    # Find the device's variable, whose value sits that many lines below the Values line
-    set variable [lsearch -regexp $lines "^\\s*\\d+\\s+onoise\\.m\\.x$index\\.msky130_fd_pr__nfet_01v8\\s"]
+    # Find the variable, whose value sits that many lines below the Values line
+    set position [lsearch -exact [lmap line $lines {lindex [regexp -all -inline {\S+} $line] 1}] $variable]
     set values [lsearch -exact $lines Values:]
-    if {$variable < 0 || $values < 0} {
-        error "$path: device $index or the Values line missing"
+    if {$position < 0 || $values < 0} {
+        error "$path: $variable or the Values line missing"
     }
-    set number [lindex [regexp -all -inline {\S+} [lindex $lines $variable]] 0]
-    lset lines [expr {$values + 1 + $number}] "\t$density"
+    set number [lindex [regexp -all -inline {\S+} [lindex $lines $position]] 0]
+    if {$number == 0} {
+        error "$path: $variable is the scale, which shares its line with the point number"
+    }
+    lset lines [expr {$values + 1 + $number}] "\t$value"
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]
     close $channel
+}
+
+# Copy the raw files of the regenerated run and set the noise density of one device in noise.raw
+proc noise_case {name index density} {
+    puts "  $name: raw files of the regenerated run, device $index at $density"
+    set folder [run_copy $name]
+    raw_set [file join $folder noise.raw] onoise.m.x$index.msky130_fd_pr__nfet_01v8 $density
+    return $folder
+}
+
+# Copy the raw files of the regenerated run and set the vdsat of one device in gate_op.raw
+proc vdsat_case {name index vdsat} {
+    puts "  $name: raw files of the regenerated run, vdsat of device $index at $vdsat"
+    set folder [run_copy $name]
+    raw_set [file join $folder gate_op.raw] "v([characterise::saturation_vector nfet_01v8 $index])" $vdsat
     return $folder
 }
 
@@ -256,5 +292,34 @@ test rows-noise-small {rows take a small positive drain noise density and give i
     set expected [expr {1e-40 / (4 * $characterise::boltzmann * 300.15 * $gm)}]
     expr {abs([lindex $row 8] / $expected - 1) < 1e-4 ? "ok" : "sid_gm [lindex $row 8], expected $expected"}
 } -result ok
+
+test rows-missing-vdsat {rows fail when the vdsat of one device is missing from gate_op.raw} -body {
+    puts "  missing_vdsat: raw files of the regenerated run without the vdsat of device 7"
+    set folder [run_copy missing_vdsat]
+    set path [file join $folder gate_op.raw]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list "\tv(@m.x7.msky130_fd_pr__nfet_01v8\[vdsat\])\t" "\tv(@m.x7.other)\t"] $text]
+    close $channel
+    characterise::rows $folder nfet_01v8 27
+} -returnCodes error -match glob -result {*gate_op.raw: v(@m.x7.msky130_fd_pr__nfet_01v8\[vdsat\]) missing}
+
+foreach {name vdsat} {zero 0.0 negative -0.093 nan nan} {
+    test rows-vdsat-$name "rows fail on a $name vdsat" -body {
+        characterise::rows [vdsat_case vdsat_$name $index $vdsat] nfet_01v8 27
+    } -returnCodes error -match glob \
+        -result "*point $index (l 0.15, vds 0.5, vgs 0.8) has no positive finite vdsat ($vdsat)"
+}
+
+test rows-vdsat-garbled {rows fail on a vdsat that is not a number} -body {
+    characterise::rows [vdsat_case vdsat_garbled $index 0.09x] nfet_01v8 27
+} -returnCodes error -match glob -result {*gate_op.raw: unparsed value '0.09x'}
+
+test rows-vdsat-small {rows take a small positive vdsat and write it} -body {
+    set rows [characterise::rows [vdsat_case vdsat_small $index 1e-6] nfet_01v8 27]
+    lindex $rows $index 9
+} -result 1e-06
 
 cleanupTests

@@ -18,16 +18,19 @@ and tt again at -40 C and 85 C for the crossing runs, so there are ten tables.
 | VGS | 0.2 to 1.8 V in 25 mV steps |
 | Finger width | 2.5 um, one finger, source and bulk together |
 
-The columns are ID/W (A/um), gm/ID (1/V), fT (Hz), Cgg/W (F/um), gds/ID (1/V) and `sid_gm`, the
-short-circuit drain noise current density over 4 k T gm at 2 GHz, with T the table's temperature. A pfet
-is biased with negative voltages, and its table gives VGS, VDS and ID as magnitudes.
+The columns are ID/W (A/um), gm/ID (1/V), fT (Hz), Cgg/W (F/um), gds/ID (1/V), `sid_gm`, the
+short-circuit drain noise current density over 4 k T gm at 2 GHz, with T the table's temperature, and
+`vdsat` (V), the model's own saturation voltage at the point's bias. A pfet is biased with negative
+voltages, and its table gives VGS, VDS, ID and vdsat as magnitudes.
 
 Every bias point is its own instance with its own gate and drain sources, so one deck holds the whole
 grid. Three decks are run. In the first the gate source carries the AC drive at 1 MHz and the drain source
 holds the drain at AC ground, so the drain current gives gm and the imaginary part of the gate current
 gives Cgg with overlap and fringe. In the second the drain source carries the drive and the gate stays
 at AC ground, which gives gds. ID comes from the operating point and fT is gm / (2 pi Cgg). The operating
-point's own cgg is not used, because the models leave overlap and fringe out of it.
+point's own cgg is not used, because the models leave overlap and fringe out of it. `vdsat` is the BSIM
+`vdsat` parameter of each device, saved in the operating point of the first deck with `save all` ahead of
+one `save @m...[vdsat]` line a device, which ngspice gives as a positive figure for the pfet as well.
 
 The third deck gives the noise. Each drain is fed through a 0 V sense source, and a current-controlled
 source copies every sense current into one noiseless 1 ohm resistor. One `.noise` run at 2 GHz with one
@@ -42,7 +45,7 @@ more and VGS from 0.6 to 1.0 V, it runs from 1.2 to 1.7 at L = 0.15 um and up to
 grows large where gm is small, up to 17 in triode at VDS = 0.1 V and 33 at VGS = 0.2 V, and far higher
 in the leakage region of a cold pfet. In weak inversion the pfet model gives as little as 0.42, below the
 0.5 that full shot noise would give, so the column holds the models' figures and is no physical bound.
-One table takes about 80 s, of which the noise deck takes about 35 s.
+One table takes about 90 s, of which the noise deck takes about 35 s and the vdsat saves add about 4 s to the first deck.
 
 The deck lowers gmin to 1e-15 S. With the default 1e-12 S across the junctions, a pfet at -40 C and
 VGS 0.1 V showed a drain current of 1 pA that was all gmin and a gm of zero, which the table writer
@@ -54,15 +57,19 @@ search returns VGS 0.30 V instead of failing. The solver must bound the search f
 
 Some figures of nfet_01v8 at L = 0.15 um and VDS = 0.5 V, from the committed tables:
 
-| VGS (V) | Corner | ID/W (uA/um) | gm/ID (1/V) | fT (GHz) | Cgg/W (fF/um) | sid_gm |
-|---|---|---|---|---|---|---|
-| 0.6 | tt, 27 C | 0.376 | 21.7 | 1.23 | 1.06 | 1.24 |
-| 0.7 | tt, 27 C | 2.72 | 17.7 | 6.68 | 1.15 | 1.32 |
-| 0.8 | tt, 27 C | 12.5 | 12.6 | 20.6 | 1.22 | 1.62 |
-| 0.9 | tt, 27 C | 34.7 | 8.10 | 35.6 | 1.26 | 1.71 |
-| 0.8 | ss, 85 C | 11.3 | 11.6 | 17.5 | 1.19 | 1.73 |
-| 0.85 | ss, 85 C | 19.1 | 9.56 | 23.9 | 1.21 | 1.79 |
-| 0.8 | ff, -40 C | 13.4 | 14.3 | 24.3 | 1.25 | 1.50 |
+| VGS (V) | Corner | ID/W (uA/um) | gm/ID (1/V) | fT (GHz) | Cgg/W (fF/um) | sid_gm | vdsat (mV) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | tt, 27 C | 0.376 | 21.7 | 1.23 | 1.06 | 1.24 | 45.2 |
+| 0.7 | tt, 27 C | 2.72 | 17.7 | 6.68 | 1.15 | 1.32 | 58.0 |
+| 0.8 | tt, 27 C | 12.5 | 12.6 | 20.6 | 1.22 | 1.62 | 93.0 |
+| 0.9 | tt, 27 C | 34.7 | 8.10 | 35.6 | 1.26 | 1.71 | 137.8 |
+| 0.8 | ss, 85 C | 11.3 | 11.6 | 17.5 | 1.19 | 1.73 | 110.3 |
+| 0.85 | ss, 85 C | 19.1 | 9.56 | 23.9 | 1.21 | 1.79 | 134.2 |
+| 0.8 | ff, -40 C | 13.4 | 14.3 | 24.3 | 1.25 | 1.50 | 70.7 |
+
+The model's vdsat lies well below 2 / (gm/ID), by 47 mV at VGS 0.6 V, 65 mV at 0.8 V and 109 mV at
+0.9 V at tt and 27 C, so take the saturation voltage from the `vdsat` column. In weak inversion it
+levels out near 1.5 kT/q, and its least value over all ten tables is 31 mV, in the nfet tables at -40 C.
 
 Read at 20 mS for a 110 um M0 (interpolated in VGS at VDS = 0.5 V), the tables give 1.72 mA at tt,
 2.09 mA at ss and 85 C and 1.38 mA at ff and -40 C, with a Cgg of 135 fF at tt. The plan's figures
@@ -81,6 +88,8 @@ VGS 0.8 V, VDS 0.5 V and L 0.15 um, and `make test` runs it.
 | `ft-second-simulation` | fT against the frequency where the drain over gate current of an .ac sweep falls through one | 10 % |
 | `sid-second-simulation` | `sid_gm` against the output noise of one device with a noiseless 10 ohm drain load, over 4 k T times the operating-point gm | 3 % |
 | `sid-range` | `sid_gm` at that point against a plausible range | 0.5 to 5 |
+| `vdsat-second-simulation` | `vdsat` against the `vdsat` of a plain operating point of one device | 0.5 % |
+| `vdsat-range` | `vdsat` at that point against a plausible range | 0.03 to 0.5 V |
 | `regenerate-table` | `nfet_01v8_tt_27` made again against the committed file | byte for byte |
 
 The .ac crossing lies a few percent above gm / (2 pi Cgg), because the drain current also carries the
@@ -88,8 +97,10 @@ gate-drain capacitance current. In the load run the noise voltage squared over t
 Sid, since 10 ohm is small against the device's output resistance. Its gm is the operating point's,
 which lies about 1.4 % above the table's AC gm at VGS 0.8 V, so the two `sid_gm` figures differ by
 about as much (1.622 and 1.599 in the run of this table). The `rows-*` cases feed the table writer a
-missing `noise.raw`, a missing device entry and a zero, negative or NaN noise density, each of which
-must fail. `oroma/tests/table.test` checks the reader, its interpolation and its errors.
+missing `noise.raw`, a missing device entry, a zero, negative or NaN noise density, a missing `vdsat`
+vector and a zero, negative, NaN or garbled `vdsat`, each of which must fail. A small positive noise
+density and a `vdsat` of 1 uV must pass. `oroma/tests/table.test` checks the reader, its interpolation
+and its errors.
 
 ## Mismatch fit
 
