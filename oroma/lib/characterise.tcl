@@ -3,10 +3,12 @@
 namespace eval characterise {
     variable devices {nfet_01v8 pfet_01v8}
     variable lengths {0.15 0.18 0.25 0.5 1}
+    variable vds_per_deck 10
     variable finger_width 2.5
     variable frequency 1e6
     variable noise_frequency 2e9
     variable boltzmann 1.380649e-23
+    variable leakage_bound 1e-12
     variable columns {l vds vgs id_w gm_id ft cgg_w gds_id sid_gm vdsat}
 }
 
@@ -14,7 +16,7 @@ namespace eval characterise {
 proc characterise::grid {} {
     variable lengths
     set vds {}
-    for {set step 1} {$step <= 10} {incr step} {
+    for {set step 1} {$step <= 18} {incr step} {
         lappend vds [format %.3g [expr {$step * 0.1}]]
     }
     set vgs {}
@@ -34,12 +36,30 @@ proc characterise::stem {device process temp} {
     return [format "%s_%s_%s" $device $process [string map {- m} $temp]]
 }
 
-# Write the deck that biases one device for every point of the grid, with the gate or the drain driven or for noise
-proc characterise::deck {device process temp driven} {
+# Split the drain voltages into the parts that each get their own decks
+# ngspice needs about 0.9 MB a device, so a deck of all 5850 points would take about 5.3 GB. Each part holds
+# ten VDS steps instead, and the first part is the deck of the former 0.1 to 1.0 V tables, which keeps its rows.
+proc characterise::parts {} {
+    variable vds_per_deck
+    set vds [dict get [grid] vds]
+    set parts {}
+    for {set first 0} {$first < [llength $vds]} {incr first $vds_per_deck} {
+        lappend parts [lrange $vds $first [expr {$first + $vds_per_deck - 1}]]
+    }
+    return $parts
+}
+
+# Name the run folder of one part
+proc characterise::part_folder {folder vds} {
+    return [file join $folder vds_[lindex $vds 0]_[lindex $vds end]]
+}
+
+# Write the deck that biases one device for every point of one part, with the gate or the drain driven or for noise
+proc characterise::deck {device process temp driven vds_values} {
     variable finger_width
     variable frequency
     variable noise_frequency
-    set grid [grid]
+    set grid [dict replace [grid] vds $vds_values]
     set sign [expr {$device eq "pfet_01v8" ? -1 : 1}]
     set gate_ac [expr {$driven eq "gate" ? "ac 1" : "ac 0"}]
     set drain_ac [expr {$driven eq "drain" ? "ac 1" : "ac 0"}]
@@ -132,12 +152,13 @@ proc characterise::saturation {values device index path} {
     return [dict get $values $name]
 }
 
-# Turn the raw files into table rows
-proc characterise::rows {folder device temp} {
+# Turn the raw files of one part into rows, numbering the points as the deck numbers its devices
+proc characterise::part_rows {folder device temp vds_values} {
     variable finger_width
     variable frequency
     variable boltzmann
-    set grid [grid]
+    variable leakage_bound
+    set grid [dict replace [grid] vds $vds_values]
     set op [point [file join $folder gate_op.raw]]
     set gate [point [file join $folder gate_ac.raw]]
     set drain [point [file join $folder drain_ac.raw]]
@@ -155,8 +176,15 @@ proc characterise::rows {folder device temp} {
                 set gm [expr {-[lindex [current $gate vd$index gate_ac.raw] 0]}]
                 set cgg [expr {-[lindex [current $gate vg$index gate_ac.raw] 1] / $omega}]
                 set gds [expr {-[lindex [current $drain vd$index drain_ac.raw] 0]}]
-                if {$id <= 0 || $gm <= 0 || $cgg <= 0 || $gds <= 0} {
+                if {$id <= 0 || $gm == 0 || $cgg <= 0 || $gds <= 0} {
                     error "$folder: point $index (l $l, vds $vds, vgs $vgs) has no current, gm, gds or Cgg"
+                }
+
+                # Take a negative gm only below the leakage bound, because the GIDL of a long pfet at high VDS
+                # outweighs its channel current there and falls as the gate opens. Anywhere else it means a broken run.
+                if {$gm < 0 && $id / $finger_width >= $leakage_bound} {
+                    error [format "%s: point %d (l %s, vds %s, vgs %s) has a negative gm (%.4g S) at ID/W %.4g A/um, not below the leakage bound of %g A/um" \
+                        $folder $index $l $vds $vgs $gm [expr {$id / $finger_width}] $leakage_bound]
                 }
 
                 # Square the density on the one ohm load, which carries the whole drain noise current
@@ -186,6 +214,27 @@ proc characterise::rows {folder device temp} {
     return $rows
 }
 
+# Turn the raw files of every part into table rows, in the order l, vds, vgs
+proc characterise::rows {folder device temp} {
+    set grid [grid]
+    set vgs_count [llength [dict get $grid vgs]]
+    set blocks {}
+    foreach vds [parts] {
+        lappend blocks [part_rows [part_folder $folder $vds] $device $temp $vds] [expr {[llength $vds] * $vgs_count}]
+    }
+
+    # Take each part's block of rows for one l in turn
+    set rows {}
+    set l_index 0
+    foreach l [dict get $grid l] {
+        foreach {block size} $blocks {
+            lappend rows {*}[lrange $block [expr {$l_index * $size}] [expr {($l_index + 1) * $size - 1}]]
+        }
+        incr l_index
+    }
+    return $rows
+}
+
 # Characterise one device at one process and temperature and write its table
 proc characterise::run {device process temp out work} {
     variable devices
@@ -202,9 +251,14 @@ proc characterise::run {device process temp out work} {
     set stem [stem $device $process $temp]
     set folder [file join $work $stem]
     puts "characterise: $stem in $folder"
-    spice::prepare $folder
-    foreach driven {gate drain noise} {
-        spice::run $folder [deck $device $process $temp $driven] $driven
+    file delete -force $folder
+    foreach vds [parts] {
+        set part [part_folder $folder $vds]
+        spice::prepare $part
+        foreach driven {gate drain noise} {
+            puts "characterise: $stem, VDS [lindex $vds 0] to [lindex $vds end] V, $driven deck"
+            spice::run $part [deck $device $process $temp $driven $vds] $driven
+        }
     }
     set rows [rows $folder $device $temp]
 

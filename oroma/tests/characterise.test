@@ -116,6 +116,14 @@ test dc-second-simulation {ID/W, gm/ID and gds/ID of the table agree with the op
     set problems
 } -result {}
 
+test dc-high-vds {ID/W of the table at VDS 1.5 V equals the operating point of a single device within 0.5 %} -body {
+    lassign [single_device dc_high 0.8 1.5 "ac lin 1 1meg 1meg"] raw values
+    set expected [expr {[dict get $values id_op] / $characterise::finger_width}]
+    set value [table::value $typical id_w 0.15 1.5 0.8]
+    puts [format "  id_w at VDS 1.5 V %.5g from the table, %.5g from the operating point" $value $expected]
+    expr {abs($value / $expected - 1) < 0.005 ? "ok" : "table $value, operating point $expected"}
+} -result ok
+
 test vdsat-second-simulation {vdsat of the table equals the vdsat of a plain operating point of a single device within 0.5 %} -body {
     lassign [single_device vdsat 0.8 0.5 "ac lin 1 1meg 1meg"] raw values
     set second [dict get $values vdsat_op]
@@ -143,17 +151,26 @@ proc regenerated {} {
     return $regenerated
 }
 
-# Copy the raw files of the regenerated run into a case folder
+# Copy the raw files of every part of the regenerated run into a case folder
 proc run_copy {name} {
     set folder [makeDirectory $name]
     set run [lindex [regenerated] 1]
-    foreach file {gate_op.raw gate_ac.raw drain_ac.raw noise.raw} {
-        file copy -force [file join $run $file] $folder
+    foreach vds [characterise::parts] {
+        set part [characterise::part_folder $folder $vds]
+        file mkdir $part
+        foreach file {gate_op.raw gate_ac.raw drain_ac.raw noise.raw} {
+            file copy -force [file join [characterise::part_folder $run $vds] $file] $part
+        }
     }
     return $folder
 }
 
-# Set the value of one variable of a one-point real raw file
+# Give the run folder of one part of a case folder
+proc part {folder number} {
+    return [characterise::part_folder $folder [lindex [characterise::parts] $number]]
+}
+
+# Set the value of one variable of a one-point raw file, as re,im in a complex one
 proc raw_set {path variable value} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -175,11 +192,11 @@ proc raw_set {path variable value} {
     close $channel
 }
 
-# Copy the raw files of the regenerated run and set the noise density of one device in noise.raw
-proc noise_case {name index density} {
-    puts "  $name: raw files of the regenerated run, device $index at $density"
+# Copy the raw files of the regenerated run and set the noise density of one device of one part in noise.raw
+proc noise_case {name index density {number 0}} {
+    puts "  $name: raw files of the regenerated run, device $index of part $number at $density"
     set folder [run_copy $name]
-    raw_set [file join $folder noise.raw] onoise.m.x$index.msky130_fd_pr__nfet_01v8 $density
+    raw_set [file join [part $folder $number] noise.raw] onoise.m.x$index.msky130_fd_pr__nfet_01v8 $density
     return $folder
 }
 
@@ -187,13 +204,25 @@ proc noise_case {name index density} {
 proc vdsat_case {name index vdsat} {
     puts "  $name: raw files of the regenerated run, vdsat of device $index at $vdsat"
     set folder [run_copy $name]
-    raw_set [file join $folder gate_op.raw] "v([characterise::saturation_vector nfet_01v8 $index])" $vdsat
+    raw_set [file join [part $folder 0] gate_op.raw] "v([characterise::saturation_vector nfet_01v8 $index])" $vdsat
     return $folder
 }
 
-# Give the row index of one bias point of the grid
-proc grid_index {l vds vgs} {
+# Copy the raw files of the regenerated run and set the operating-point current and the AC gm of one device
+proc gm_case {name index id gm} {
+    puts "  $name: raw files of the regenerated run, device $index at ID $id A and gm $gm S"
+    set folder [run_copy $name]
+    raw_set [file join [part $folder 0] gate_op.raw] i(vd$index) [expr {-$id}]
+    raw_set [file join [part $folder 0] gate_ac.raw] i(vd$index) "[expr {-$gm}],0"
+    return $folder
+}
+
+# Give the row index of one bias point of the grid, or with a VDS list the device index in that part's decks
+proc grid_index {l vds vgs {vds_values {}}} {
     set grid [characterise::grid]
+    if {$vds_values ne ""} {
+        dict set grid vds $vds_values
+    }
     set vds_count [llength [dict get $grid vds]]
     set vgs_count [llength [dict get $grid vgs]]
     set position [list [lsearch -real [dict get $grid l] $l] [lsearch -real [dict get $grid vds] $vds] \
@@ -257,13 +286,13 @@ test rows-missing-raw {rows fail when a raw file is missing} -body {
 
 test rows-missing-noise {rows fail when noise.raw is missing} -body {
     set folder [noise_case missing_noise 0 1e-12]
-    file delete [file join $folder noise.raw]
+    file delete [file join [part $folder 0] noise.raw]
     characterise::rows $folder nfet_01v8 27
 } -returnCodes error -match glob -result {raw file missing*noise.raw}
 
 test rows-missing-device-noise {rows fail when one device is missing from noise.raw} -body {
     set folder [noise_case missing_device 0 1e-12]
-    set path [file join $folder noise.raw]
+    set path [file join [part $folder 0] noise.raw]
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -277,7 +306,11 @@ test rows-wrong-device-noise {rows of an nfet run read as a pfet fail} -body {
     characterise::rows [noise_case wrong_device 0 1e-12] pfet_01v8 27
 } -returnCodes error -match glob -result {*noise.raw: onoise.m.x0.msky130_fd_pr__pfet_01v8 missing}
 
+# The first l block of the first part numbers its devices as the table numbers its rows
 set index [grid_index 0.15 0.5 0.8]
+if {$index != [grid_index 0.15 0.5 0.8 [lindex [characterise::parts] 0]]} {
+    error "device and row numbers of l 0.15, vds 0.5, vgs 0.8 differ"
+}
 foreach {name density} {zero 0.0 negative -3.2e-12 garbled nan} {
     test rows-noise-$name "rows fail on a $name drain noise density" -body {
         characterise::rows [noise_case noise_$name $index $density] nfet_01v8 27
@@ -296,7 +329,7 @@ test rows-noise-small {rows take a small positive drain noise density and give i
 test rows-missing-vdsat {rows fail when the vdsat of one device is missing from gate_op.raw} -body {
     puts "  missing_vdsat: raw files of the regenerated run without the vdsat of device 7"
     set folder [run_copy missing_vdsat]
-    set path [file join $folder gate_op.raw]
+    set path [file join [part $folder 0] gate_op.raw]
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -321,5 +354,47 @@ test rows-vdsat-small {rows take a small positive vdsat and write it} -body {
     set rows [characterise::rows [vdsat_case vdsat_small $index 1e-6] nfet_01v8 27]
     lindex $rows $index 9
 } -result 1e-06
+
+test rows-missing-part {rows fail when the run folder of the second part is missing} -body {
+    set folder [run_copy missing_part]
+    file delete -force [part $folder 1]
+    characterise::rows $folder nfet_01v8 27
+} -returnCodes error -match glob -result {raw file missing*vds_1.1_1.8*}
+
+# Take a point of the second part in the second l block, where its device and row numbers differ
+set high_row [grid_index 0.18 1.5 0.8]
+set high_device [grid_index 0.18 1.5 0.8 [lindex [characterise::parts] 1]]
+
+test rows-second-part-noise {a garbled noise density in the second part names its folder and bias} -body {
+    characterise::rows [noise_case second_part_nan $high_device nan 1] nfet_01v8 27
+} -returnCodes error -match glob \
+    -result "*vds_1.1_1.8: point $high_device (l 0.18, vds 1.5, vgs 0.8) has no finite drain noise (nan)"
+
+test rows-second-part-order {a device of the second part lands in the row of its own bias} -body {
+    set rows [characterise::rows [noise_case second_part_small $high_device 1e-20 1] nfet_01v8 27]
+    set row [lindex $rows $high_row]
+    set gm [expr {[lindex $row 3] * $characterise::finger_width * [lindex $row 4]}]
+    set expected [expr {1e-40 / (4 * $characterise::boltzmann * 300.15 * $gm)}]
+    list [lrange $row 0 2] [expr {abs([lindex $row 8] / $expected - 1) < 1e-4 ? "ok" : "sid_gm [lindex $row 8], expected $expected"}]
+} -result {{0.18 1.5 0.8} ok}
+
+# Put a negative gm just below and just above the leakage bound of 1 pA/um
+set width $characterise::finger_width
+
+test rows-gm-negative-leakage {rows take a negative gm at ID/W 0.99 pA/um and give its negative gm/ID} -body {
+    set rows [characterise::rows [gm_case gm_leakage $index [expr {0.99e-12 * $width}] -1e-15] nfet_01v8 27]
+    set row [lindex $rows $index]
+    set expected [expr {-1e-15 / (0.99e-12 * $width)}]
+    list [lindex $row 3] [expr {abs([lindex $row 4] / $expected - 1) < 1e-5 ? "ok" : "gm_id [lindex $row 4], expected $expected"}]
+} -result {9.9e-13 ok}
+
+test rows-gm-negative-above {rows fail on a negative gm at ID/W 1.01 pA/um} -body {
+    characterise::rows [gm_case gm_above $index [expr {1.01e-12 * $width}] -1e-15] nfet_01v8 27
+} -returnCodes error -match glob \
+    -result "*point $index (l 0.15, vds 0.5, vgs 0.8) has a negative gm (-1e-15 S) at ID/W 1.01e-12 A/um, not below the leakage bound of 1e-12 A/um"
+
+test rows-gm-zero {rows fail on a zero gm, even below the leakage bound} -body {
+    characterise::rows [gm_case gm_zero $index [expr {0.5e-12 * $width}] 0.0] nfet_01v8 27
+} -returnCodes error -match glob -result "*point $index (l 0.15, vds 0.5, vgs 0.8) has no current, gm, gds or Cgg"
 
 cleanupTests

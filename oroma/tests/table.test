@@ -224,14 +224,14 @@ foreach device {nfet_01v8 pfet_01v8} {
 }
 
 foreach stem $stems {
-    test gmid-$stem "$stem.tsv reads as a full 5 x 10 x 65 grid of its own device and corner" -body {
+    test gmid-$stem "$stem.tsv reads as a full 5 x 18 x 65 grid of its own device and corner" -body {
         set path [file join $gmid $stem.tsv]
         puts "reading $path"
         set tbl [table::read $path]
         set meta [dict get $tbl meta]
         set name [format %s_%s_%s [dict get $meta device] [dict get $meta process] [string map {- m} [dict get $meta temp]]]
         list $name [lmap axis {l vds vgs} {llength [dict get $tbl axes $axis]}] [llength [dict get $tbl data gm_id]]
-    } -result [list $stem {5 10 65} 3250]
+    } -result [list $stem {5 18 65} 5850]
 }
 
 test gmid-physics {nfet_01v8_tt_27 gm_id at l 0.15, vds 0.5 rises as vgs falls from 0.8 to 0.3 V} -body {

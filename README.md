@@ -34,7 +34,7 @@ in `build/oroma/`, and every ngspice run uses one thread.
 
 | Command | What it writes |
 |---|---|
-| `tclsh oroma/oroma.tcl characterise DEVICE PROCESS TEMP` | `tests/cases/gmid/DEVICE_PROCESS_TEMP.tsv`: ID/W, gm/ID, fT, Cgg/W, gds/ID, the drain noise over 4 k T gm at 2 GHz and the model's vdsat of nfet_01v8 or pfet_01v8 over VGS, VDS from 0.1 to 1.0 V and L from 0.15 to 1 um |
+| `tclsh oroma/oroma.tcl characterise DEVICE PROCESS TEMP` | `tests/cases/gmid/DEVICE_PROCESS_TEMP.tsv`: ID/W, gm/ID, fT, Cgg/W, gds/ID, the drain noise over 4 k T gm at 2 GHz and the model's vdsat of nfet_01v8 or pfet_01v8 over VGS, VDS from 0.1 to 1.8 V and L from 0.15 to 1 um, so that the cascode's drain voltage in Bluetooth mode at 1.8 V lies inside the tables |
 | `tclsh oroma/oroma.tcl characterise --list` | the table names that the corners of `signoff/lna.limits.toml` call for |
 | `tclsh oroma/oroma.tcl fit-avt` | `tests/cases/mismatch/avt.tsv`: the Pelgrom fit of both devices from fixed-seed mismatch runs |
 

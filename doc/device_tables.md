@@ -14,17 +14,28 @@ and tt again at -40 C and 85 C for the crossing runs, so there are ten tables.
 | Axis | Values |
 |---|---|
 | L | 0.15, 0.18, 0.25, 0.5 and 1 um |
-| VDS | 0.1 to 1.0 V in 0.1 V steps |
+| VDS | 0.1 to 1.8 V in 0.1 V steps |
 | VGS | 0.2 to 1.8 V in 25 mV steps |
 | Finger width | 2.5 um, one finger, source and bulk together |
+
+The VDS axis reaches the 1.8 V supply because the solver fails on any bias outside the tables. In
+Bluetooth mode at 1.8 V the current is low and RFOUT sits near VDD, so the cascode M1 sees up to about
+1.3 V across it and its replica cascode more than that.
 
 The columns are ID/W (A/um), gm/ID (1/V), fT (Hz), Cgg/W (F/um), gds/ID (1/V), `sid_gm`, the
 short-circuit drain noise current density over 4 k T gm at 2 GHz, with T the table's temperature, and
 `vdsat` (V), the model's own saturation voltage at the point's bias. A pfet is biased with negative
 voltages, and its table gives VGS, VDS, ID and vdsat as magnitudes.
 
-Every bias point is its own instance with its own gate and drain sources, so one deck holds the whole
-grid. Three decks are run. In the first the gate source carries the AC drive at 1 MHz and the drain source
+Every bias point is its own instance with its own gate and drain sources, so one deck holds many points.
+ngspice needs about 0.9 MB for each device, and one deck of all 5850 points would take about 5.3 GB. The
+grid therefore runs in two parts, VDS 0.1 to 1.0 V and 1.1 to 1.8 V, each in its own folder `vds_0.1_1`
+or `vds_1.1_1.8` of the table's run folder. The largest ngspice runs peak at 3.1 GB in the first part
+(pfet_01v8, 2.9 GB for nfet_01v8) and 2.5 GB in the second. The first part's decks are the decks of the
+former 0.1 to 1.0 V tables, and all ten tables kept their rows at those points byte for byte when the
+axis grew.
+
+Each part runs three decks. In the first the gate source carries the AC drive at 1 MHz and the drain source
 holds the drain at AC ground, so the drain current gives gm and the imaginary part of the gate current
 gives Cgg with overlap and fringe. In the second the drain source carries the drive and the gate stays
 at AC ground, which gives gds. ID comes from the operating point and fT is gm / (2 pi Cgg). The operating
@@ -43,9 +54,11 @@ at VGS = 0.9 V. Sid is divided by 4 k T gm with gm from the gate-driven deck.
 In saturation `sid_gm` is the usual gamma gd0 / gm. For nfet_01v8 at tt and 27 C with VDS of 0.5 V or
 more and VGS from 0.6 to 1.0 V, it runs from 1.2 to 1.7 at L = 0.15 um and up to 2.2 at longer L. It
 grows large where gm is small, up to 17 in triode at VDS = 0.1 V and 33 at VGS = 0.2 V, and far higher
-in the leakage region of a cold pfet. In weak inversion the pfet model gives as little as 0.42, below the
-0.5 that full shot noise would give, so the column holds the models' figures and is no physical bound.
-One table takes about 90 s, of which the noise deck takes about 35 s and the vdsat saves add about 4 s to the first deck.
+in the leakage region of a cold pfet. In weak inversion the pfet model gives as little as 0.40
+(pfet_01v8 at ff and -40 C, L 0.18 um, VDS 1.8 V), below the 0.5 that full shot noise would give, so the
+column holds the models' figures and is no physical bound. One table of nfet_01v8 takes about 130 s on
+one core. Of that, the two gate-driven decks with their vdsat saves take about 35 s and 28 s, and the
+two noise decks about 29 s and 19 s.
 
 The deck lowers gmin to 1e-15 S. With the default 1e-12 S across the junctions, a pfet at -40 C and
 VGS 0.1 V showed a drain current of 1 pA that was all gmin and a gm of zero, which the table writer
@@ -54,6 +67,15 @@ falls towards zero and is not monotonic in VGS. Search a gm/ID target from the t
 (`table::vgs_for ... high`). Even that search can end in the leakage region: in `pfet_01v8_tt_m40` at
 L 0.15 um and VDS 0.9 V a target of 20 lies above the small inversion bump of gm/ID (about 19), and the
 search returns VGS 0.30 V instead of failing. The solver must bound the search from below.
+
+At high VDS the pfet's gate-induced drain leakage (GIDL) can outweigh its channel current. The GIDL falls as
+the gate opens, because the gate-drain voltage shrinks, so there gm is negative and so are gm/ID, fT and
+`sid_gm`. In a single pfet_01v8 at tt and 27 C with L 0.5 um, VDS 1.8 V and VGS 0.2 V, the model gave a
+GIDL of 268 fA against a channel current of 6.4 fA. Such points appear only at L 0.5 and 1 um: 94 in
+`pfet_01v8_tt_m40` and 90 in `pfet_01v8_ff_m40` from VDS 1.1 V and VGS up to 0.425 V, 12 in
+`pfet_01v8_tt_27` from VDS 1.6 V and VGS up to 0.25 V, and none at 85 C. Their ID/W is 0.12 pA/um at most.
+The table writer takes a negative gm only where ID/W is below 1 pA/um, and it refuses one at any larger
+current and a zero gm anywhere, since those come from a broken run.
 
 Some figures of nfet_01v8 at L = 0.15 um and VDS = 0.5 V, from the committed tables:
 
@@ -85,6 +107,7 @@ VGS 0.8 V, VDS 0.5 V and L 0.15 um, and `make test` runs it.
 | `cgg-second-simulation` | Cgg against the gate current of one device at 100 MHz | 1 % |
 | `cgg-operating-point-low` | the operating-point cgg against the table's Cgg | at least 25 % lower |
 | `dc-second-simulation` | ID/W, gm/ID and gds/ID at VGS 0.7 V against the operating point of one device | 2 % |
+| `dc-high-vds` | ID/W at VDS 1.5 V against the operating point of one device | 0.5 % |
 | `ft-second-simulation` | fT against the frequency where the drain over gate current of an .ac sweep falls through one | 10 % |
 | `sid-second-simulation` | `sid_gm` against the output noise of one device with a noiseless 10 ohm drain load, over 4 k T times the operating-point gm | 3 % |
 | `sid-range` | `sid_gm` at that point against a plausible range | 0.5 to 5 |
@@ -98,8 +121,10 @@ Sid, since 10 ohm is small against the device's output resistance. Its gm is the
 which lies about 1.4 % above the table's AC gm at VGS 0.8 V, so the two `sid_gm` figures differ by
 about as much (1.622 and 1.599 in the run of this table). The `rows-*` cases feed the table writer a
 missing `noise.raw`, a missing device entry, a zero, negative or NaN noise density, a missing `vdsat`
-vector and a zero, negative, NaN or garbled `vdsat`, each of which must fail. A small positive noise
-density and a `vdsat` of 1 uV must pass. `oroma/tests/table.test` checks the reader, its interpolation
+vector, a zero, negative, NaN or garbled `vdsat`, a missing second part, a NaN noise density in the
+second part, a negative gm at ID/W 1.01 pA/um and a zero gm, each of which must fail. A small positive
+noise density, a `vdsat` of 1 uV and a negative gm at 0.99 pA/um must pass, and a small noise density
+in the second part must land in the row of its own bias. `oroma/tests/table.test` checks the reader, its interpolation
 and its errors.
 
 ## Mismatch fit
