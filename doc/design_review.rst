@@ -6,7 +6,9 @@ that answers it and the test or run that covers it. Rows 1 to 14 are the finding
 the architecture and row 15 comes from the second review of the plan. Rows 16 to 18 were found in
 simulation of the first layout, and rows 19 to 25 in a review of the built core, switch and benches by a
 reviewer who had no part in them, with the requirements and the plan. Rows 26 to 29 were found while
-moving the sign-off to the extraction with wiring resistance. A row whose part is not built
+moving the sign-off to the extraction with wiring resistance. Rows 30 to 40 come from a review of
+``oroma solve`` by a reviewer who had no part in it, with the requirements, the plan and the code, and
+rows 41 to 45 were found while building the solver. A row whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -23,8 +25,9 @@ yet says so and names the build step that will cover it, and its item stands in 
        where 332 fF is needed, so the input resonates near 3.7 GHz and S11 at 2.4 GHz is about -0.8 dB.
      - serious
      - CF, a MiM capacitor across gate and source, is part of ``lna_band_switch``.
-     - ``sparam_bt`` on the extracted ``lna_top`` at tt, ss and ff in ``signoff run``. The capacitance
-       budget case without CF waits for ``oroma solve`` (build step 3).
+     - ``sparam_bt`` on the extracted ``lna_top`` at tt, ss and ff in ``signoff run``.
+       ``oroma/tests/solve.test``: ``quadratic-bound-past`` fails a split whose CF falls below zero and
+       ``quadratic-bound-inside`` passes one just inside.
    * - 2
      - Branch B drains sit about 0.6 V above MA, so DIBL moves gm_A 17 to 34 % at tt.
      - serious
@@ -102,7 +105,9 @@ yet says so and names the build step that will cover it, and its item stands in 
      - At ss, -40 C and 1.62 V the pfet drain falls to about 0.35 V, below the op-amp input range.
      - moderate
      - The solver checks the op-amp input range and cascode margins at every corner and crossing.
-     - Not yet covered: build steps 3 and 5.
+     - The cascode margins at ss, 85 C and 1.62 V are checked by ``oroma solve`` from the tables and a
+       transient (``doc/n_study.md``). The op-amp input range and the crossings are not yet covered
+       (build steps 5 and 8).
    * - 15
      - The noise benches divide by the noise of a 50 ohm source at the corner temperature. At ss and
        85 C that source is 1.235 times too noisy, so a DECT reading of 3.9 dB is really 4.5 dB against
@@ -159,7 +164,9 @@ yet says so and names the build step that will cover it, and its item stands in 
      - moderate
      - VCAS was raised from 0.75 to 0.77 VDD. Which P1dB level the 50 mV rule of the plan means is left
        to the solver, which must print the margin from a transient.
-     - Not yet covered: build step 3 and the crossing runs of build step 8.
+     - ``oroma solve`` takes the P1dB bar of the specification (-20 dBm) and holds its sizing to 50 mV
+       with a transient on the schematic (``doc/n_study.md``). The crossing runs of build step 8 are
+       not yet covered.
    * - 21
      - The Bluetooth supply budget is thinner than planned. At ss, 85 C and 1.8 V with gm held, the core
        and replica draw 1.378 mA, so branch B and 0.1 mA of op-amp make about 1.82 mA against 2 mA
@@ -180,7 +187,9 @@ yet says so and names the build step that will cover it, and its item stands in 
        RFIN to RFSRC), which is 11 % of the 332 fF Bluetooth total.
      - minor
      - The solver must model the shunt to ground apart from the gate-source total.
-     - Not yet covered: build step 3.
+     - ``solve::network`` puts the switch's drain capacitance to VSS apart from its drain-source
+       capacitance, and ``solve::centred`` centres both modes with it. The Appendix B quadratic, which
+       lumps them, only starts the split. ``oroma/tests/solve.test``: ``centre-hits``.
    * - 24
      - The schematic netlists carry no ad, as, pd or ps, so ``--schematic`` runs have little junction
        capacitance (3.1 fF cdd on the off switch), and first sizing runs on the schematic were optimistic.
@@ -191,7 +200,7 @@ yet says so and names the build step that will cover it, and its item stands in 
    * - 25
      - Rollett k alone does not show unconditional stability.
      - minor
-     - ``sparam_dect`` and ``sparam_bt`` also print delta_max, the largest |S11 S22 - S12 S21|.
+     - ``sparam_dect`` and ``sparam_bt`` also print delta_max, the largest ``|S11 S22 - S12 S21|``.
      - ``signoff run``: 0.75 and 0.76 at tt, 0.69 and 0.70 at ff, with k at least 5.3.
    * - 26
      - With an even number of diffusion contacts placed exactly symmetric about the middle of a finger,
@@ -230,3 +239,107 @@ yet says so and names the build step that will cover it, and its item stands in 
        reads 0.28 dB under the fc +- 5 MHz bench on the 48-finger layout. ``ip3_dect`` uses
        fc +- 25 MHz, which read 0.13 dB under it on the first layout.
      - ``doc/linearity_benches.md``, from ``signoff sim`` runs at tt.
+   * - 30
+     - ``solve::at_corner`` let a corner stored in the design overwrite its argument, so a design taken
+       to tt kept the tt resistors, switch and MiM at ss and ff (RD 257 ohm where ss gives 295.5 ohm). The
+       solver's own sizing put RFOUT at 0.904 V at ss against 0.784 V in ngspice.
+     - serious
+     - ``at_corner`` reads each entry of the design by name.
+     - ``oroma/tests/solve_review.test``: ``corner-restated``, ``sized-vout-ngspice`` and
+       ``sized-headroom-ss``.
+   * - 31
+     - A candidate whose DC point at ss could not reach its gm (72 um M0 at 1.62 V) stopped the whole
+       run.
+     - serious
+     - Every candidate's noise figure is taken under ``catch`` and a failure becomes its status.
+     - ``oroma/tests/solve_review.test``: ``rank-rejects``.
+   * - 32
+     - The headroom was checked at the gm target while the supply rows use gm 5 % above it. At 21.0 mS
+       M1's margin on the committed design fell from 88 to -20 mV.
+     - moderate
+     - ``bias``, ``finish`` and the final check take the margins at gm 5 % above its target.
+     - ``oroma/tests/solve_review.test``: ``headroom-gm-tolerance``.
+   * - 33
+     - The solver accepted a sizing whose predicted nf_dect broke a 3.0 dB bar, and read the gain bars
+       without using them.
+     - moderate
+     - A candidate whose gain at ss misses either gain bar is rejected. The noise figure is not a
+       rejection, because the solver already takes the least it can find; ``doc/n_study.md`` says
+       plainly whether it meets the bar.
+     - ``oroma/tests/solve_review.test``: ``nf-bar-enforced`` fails and is a listed miss in
+       ``tests/misses``.
+   * - 34
+     - The tables' margins with the swing read above a transient on the committed design at ss (M1 39
+       against 0 mV), and the one-tone check could not fail.
+     - moderate
+     - The solver holds every finalist to 50 mV with a transient of its own sizing on the schematic and
+       asks the tables for more headroom until the transient meets it (``solve::settle``).
+     - ``oroma/tests/solve_review.test``: ``swing-agrees`` and ``swing-check-fails`` fail and are
+       listed misses. The sizing's transient margin stands in ``doc/n_study.md``.
+   * - 35
+     - The ngspice run of the solver's own sizing was left out of the report and compared with nothing.
+     - moderate
+     - ``doc/n_study.md`` gives its noise figure and gm beside the model's, against bars of 0.3 dB and
+       5 %.
+     - ``oroma/tests/solve_review.test``: ``sized-check-reported``.
+   * - 36
+     - Candidates were ranked at the middle VCAS and RD of the input lists, 3.35 dB where the final
+       budget read 3.58 dB.
+     - moderate
+     - The best five are biased, centred and held to the transient before the pick.
+     - ``oroma/tests/solve_review.test``: ``rank-score-holds``.
+   * - 37
+     - VCAS and RD depended on the order of ``rd_lengths``.
+     - moderate
+     - The lengths are sorted before the search.
+     - ``oroma/tests/solve_review.test``: ``bias-order``.
+   * - 38
+     - ``solve::centre`` returned a design that had not converged.
+     - minor
+     - It fails when either resonance is more than 1e-5 from its centre.
+     - ``oroma/tests/solve_review.test``: ``centre-unconverged``.
+   * - 39
+     - A final CF of 10 fF passed, below the 40 fF wiring allowance.
+     - minor
+     - ``check_split`` fails a CF below the allowance.
+     - ``oroma/tests/solve_review.test``: ``cf-allowance``.
+   * - 40
+     - The DC drop at RFSRC left out the replica's current, 4.16 mV where ngspice gives 5.66 mV.
+     - minor
+     - The drop counts M0 and MA.
+     - ``oroma/tests/solve_review.test``: ``rfsrc-drop``.
+   * - 41
+     - The tables hold the source on the body, so M1's gate sat 60 to 80 mV low and M0's drain as much
+       too high. A 180 um M0 sized at VCAS 0.70 VDD read 3.57 dB in ngspice at ss against 3.25 dB
+       predicted.
+     - moderate
+     - The kit figures hold the rise of VGS with the source above the body at each corner
+       (``passives::body_shift``), and the solver raises M1's gate by it.
+     - ``oroma/tests/passives.test``: ``body-shift-second-reading``. The DC margins of the committed
+       design in ``doc/n_study.md``.
+   * - 42
+     - VDSAT taken as 2 / (gm/ID) reads 47 to 109 mV above the model's own vdsat (nfet_01v8, tt, L
+       0.15 um, VDS 0.5 V, VGS 0.6 to 0.9 V).
+     - minor
+     - The tables carry the model's vdsat.
+     - ``oroma/tests/characterise.test``: ``vdsat-second-simulation``.
+   * - 43
+     - The tables' drain axis ended at 1.0 V, while M1 sits at 1.06 to 1.13 V in Bluetooth mode at 1.8 V
+       with VCAS at 0.70 VDD, so the supply check failed on a bias outside the tables.
+     - moderate
+     - The drain axis reaches 1.8 V.
+     - ``oroma/tests/characterise.test``, a point at VDS 1.5 V against a single-device run.
+   * - 44
+     - A 180 um M0 of 3 um fingers drew 4.7 % more gm in ngspice than the tables of 2.5 um fingers
+       predict at the same VG.
+     - minor
+     - The finger widths of the search stay between 2.0 and 2.5 um.
+     - The ngspice check of the sizing in ``doc/n_study.md``, gm within 5 %.
+   * - 45
+     - The MiM capacitance is 11 % higher at ss, so a match centred at tt sits low at ss. The Appendix B
+       split of a 108 um, n = 9 sizing scored 3.68 dB at ss, where the same sizing centred at tt reads
+       4.11 dB.
+     - moderate
+     - Finalists are centred with the network before they are scored, and every corner takes the MiM
+       capacitance of its own corner from the drawn sides.
+     - ``oroma/tests/solve_review.test``: ``rank-score-holds``, and the study in ``doc/n_study.md``.

@@ -11,10 +11,12 @@ set q_cap 20
 set cin_ratio 20
 set cload 100e-15
 
-# Input row, M0 in n_units units and the replica MA as one unit
+# Input row, M0 in n_units units and the replica MA as one unit. The tables hold fingers of
+# 2.5 um, and a schematic M0 of 3 um fingers drew 4.7 % more gm than they predict, so the
+# finger widths stay near theirs.
 set n_units 3
 set m0_l 0.15
-set finger_widths {1.5 2.25 3.0}
+set finger_widths {2.0 2.25 2.5}
 set unit_fingers {12 16 20 24 28 32}
 
 # Gate inductor over source inductor, for the study and the pick

@@ -60,12 +60,23 @@ proc solve::read_inputs {path} {
     return $inputs
 }
 
+# Set the named entries of a design as variables of the caller
+proc solve::take {design names} {
+    foreach name $names {
+        if {![dict exists $design $name]} {
+            error "the design has no $name"
+        }
+        upvar 1 $name value
+        set value [dict get $design $name]
+    }
+}
+
 # Read the table of one device at one corner, with gm and gds per micron added
 proc solve::load_table {folder device corner} {
     set temp [expr {int([dict get $corner temp])}]
     set stem [format "%s_%s_%s" $device [dict get $corner process] [string map {- m} $temp]]
     set tbl [table::read [file join $folder $stem.tsv]]
-    foreach column {id_w gm_id gds_id cgg_w sid_gm} {
+    foreach column {id_w gm_id gds_id cgg_w sid_gm vdsat} {
         if {$column ni [dict get $tbl columns]} {
             error "[dict get $tbl path]: no $column column, run make tables"
         }
@@ -91,7 +102,7 @@ proc solve::device {tbl w l vds vgs} {
         cgg [expr {[table::value $tbl cgg_w $l $vds $vgs] * $w}] \
         sid_gm [table::value $tbl sid_gm $l $vds $vgs] \
         gm_id $gm_id \
-        vdsat [expr {2.0 / $gm_id}]]
+        vdsat [table::value $tbl vdsat $l $vds $vgs]]
 }
 
 # Clip a drain voltage into the table, failing when it lies well outside
@@ -107,7 +118,7 @@ proc solve::inside_vds {tbl name vds} {
 
 # Solve the DC point of the core with the bench gm held at its target
 proc solve::operating_point {design tbl vdd gm_target rls} {
-    dict with design {}
+    take $design {vcas_fraction m0_w m0_l m1_w m1_l ma_w mac_w rd_ohms body_shifts n_units}
     set vcas [expr {$vcas_fraction * $vdd}]
     set vds0 0.4
     set vds1 0.5
@@ -133,10 +144,10 @@ proc solve::operating_point {design tbl vdd gm_target rls} {
         set m1 [device $tbl $m1_w $m1_l $inner1 $vgs1]
         set gm1 [dict get $m1 gm]
         set gds1 [dict get $m1 gds]
-        set shift [passives::shift_at $body_shifts [expr {max(0.0, $vds0 + $current * $rls)}]]
+        set shift [passives::shift_at $body_shifts [expr {max(0.0, $vds0 + $current * (1.0 + double($ma_w) / $m0_w) * $rls)}]]
 
-        # Update the node voltages
-        set vs [expr {$current * $rls}]
+        # Update the node voltages, with the replica's current also in the Ls resistance
+        set vs [expr {$current * (1.0 + double($ma_w) / $m0_w) * $rls}]
         set vd0 [expr {$vcas - $vgs1 - $shift}]
         set vout [expr {$vdd - $current * $rd_ohms}]
         set next0 [expr {$vd0 - $vs}]
@@ -188,7 +199,7 @@ proc solve::network {design op mode frequency kelvin with_source} {
     variable boltzmann
     variable t0
     variable pi
-    dict with design {}
+    take $design {f_dect f_bt source_ohms cin q_cap q_ind lg ls rb_ohms rg_ohms cf cx switch_figures rp_ohms rd_ohms cload}
     set omega [expr {2 * $pi * $frequency}]
     set centre [expr {$mode eq "dect" ? $f_dect : $f_bt}]
     set net [network::new $omega]
@@ -348,6 +359,12 @@ proc solve::centre {design op_dect op_bt} {
             break
         }
     }
+    foreach {mode op target} [list bt $op_bt $f_bt dect $op_dect $f_dect] {
+        set residual [expr {[resonance $design $op $mode $target] / $target - 1}]
+        if {abs($residual) > 1e-5} {
+            error [format "centring left the %s resonance %.2g off its centre" $mode $residual]
+        }
+    }
     return $design
 }
 
@@ -356,6 +373,10 @@ proc solve::check_split {design} {
     if {[dict get $design cf] < 0} {
         error [format "the sizing needs CF below zero (%.1f fF): M0 and the switch's off path exceed the Bluetooth total" \
             [expr {[dict get $design cf] * 1e15}]]
+    }
+    if {[dict exists $design cf_allowance] && [dict get $design cf] < [dict get $design cf_allowance]} {
+        error [format "the sizing leaves CF at %.1f fF, below the wiring allowance of %.0f fF" \
+            [expr {[dict get $design cf] * 1e15}] [expr {[dict get $design cf_allowance] * 1e15}]]
     }
     if {[dict get $design cx] <= 0} {
         error [format "the sizing needs CX of %.1f fF" [expr {[dict get $design cx] * 1e15}]]
@@ -430,20 +451,22 @@ proc solve::mim_farads {kit corner side} {
 
 # Fill in the figures of a design that depend on the corner
 proc solve::at_corner {design kit corner} {
-    dict with design {}
+    set value {{design name} {dict get $design $name}}
     dict set design corner $corner
-    dict set design rb_ohms [poly_ohms $kit $corner $rb_w $rb_l]
-    dict set design rp_ohms [poly_ohms $kit $corner $rp_w $rp_l]
-    dict set design rd_ohms [poly_ohms $kit $corner $rd_w $rd_l]
-    dict set design rg_ohms [expr {[dict get $kit poly_sheet] * $m0_wf / (12.0 * $m0_l) / $m0_nf}]
+    foreach name {rb rp rd} {
+        dict set design ${name}_ohms [poly_ohms $kit $corner [apply $value $design ${name}_w] [apply $value $design ${name}_l]]
+    }
+    dict set design rg_ohms [expr {[dict get $kit poly_sheet] * [apply $value $design m0_wf] \
+        / (12.0 * [apply $value $design m0_l]) / [apply $value $design m0_nf]}]
     if {![dict exists $kit switch $corner]} {
         error "no switch figures at $corner"
     }
-    dict set design switch_figures [by_number [dict get $kit switch $corner] $msw_w "switch figures at $corner of width"]
+    dict set design switch_figures [by_number [dict get $kit switch $corner] [apply $value $design msw_w] \
+        "switch figures at $corner of width"]
     dict set design body_shifts [dict get $kit body $corner]
-    if {[info exists cf_side]} {
-        dict set design cf [mim_farads $kit $corner $cf_side]
-        dict set design cx [mim_farads $kit $corner $cx_side]
+    if {[dict exists $design cf_side]} {
+        dict set design cf [mim_farads $kit $corner [dict get $design cf_side]]
+        dict set design cx [mim_farads $kit $corner [dict get $design cx_side]]
     }
     return $design
 }
@@ -458,18 +481,19 @@ proc solve::mode_point {design tables corner mode vdd {gm_scale 1.0}} {
 
 # Give the supply current of the block in one mode, from M0's current and the budget of the rest
 proc solve::supply {design op} {
-    dict with design {}
+    take $design {n_units opamp_current bias_current}
     set m0 [dict get $op current]
     return [expr {$m0 * (1.0 + 2.0 / $n_units) + $opamp_current + $bias_current}]
 }
 
-# Check both supply rows at every corner at 1.8 V with gm at its upper tolerance
+# Check both supply rows at every corner at their supply with gm at its upper tolerance
 proc solve::supply_table {design tables kit limits} {
     set rows {}
     foreach corner [dict keys $tables] {
         set realised [at_corner $design $kit $corner]
         foreach mode {dect bt} {
-            set op [mode_point $realised $tables $corner $mode 1.8 [expr {1.0 + [dict get $design gm_tolerance]}]]
+            set op [mode_point $realised $tables $corner $mode [dict get $limits idd_vdd] \
+                [expr {1.0 + [dict get $design gm_tolerance]}]]
             set total [supply $design $op]
             set limit [dict get $limits idd_$mode]
             set margin [expr {$limit - $total * 1e3}]
@@ -512,25 +536,22 @@ proc solve::greatest_gm {design tables kit limits low high {step 2e-3}} {
     # Step up until a gm fits, then until one breaks a supply row
     set fitted {}
     set broken {}
+    set outside {}
     set reason "no gm from [format %.1f [expr {$low * 1e3}]] to [format %.1f [expr {$high * 1e3}]] mS has a DC point inside the tables"
     for {set gm $low} {$gm <= $high + 1e-12} {set gm [expr {$gm + $step}]} {
         lassign [apply $fits $design $tables $kit $limits $gm] state message
         if {$state eq "fits"} {
             set fitted $gm
-        } elseif {$state eq "supply"} {
+        } elseif {$state eq "supply" || $fitted ne ""} {
             set broken $gm
-            set reason $message
-            break
-        } elseif {$fitted ne ""} {
-            set broken $gm
-            set reason $message
+            set reason [format "at %.2f mS %s" [expr {$gm * 1e3}] $message]
             break
         } else {
-            set reason $message
+            set outside [format "at %.2f mS, %s" [expr {$gm * 1e3}] $message]
         }
     }
     if {$fitted eq ""} {
-        error [format "no gm_dect fits: %s" $reason]
+        error [format "no gm_dect fits: %s%s" $reason [expr {$outside eq "" ? "" : ", and below it the DC point lies outside the tables ($outside)"}]]
     }
     if {$broken eq ""} {
         return $fitted
@@ -563,9 +584,9 @@ proc solve::with_gm {design gm} {
 }
 
 # Give the least saturation margin of the four devices with RFOUT swinging at a power
-proc solve::margins {design tables kit corner mode vdd power_dbm} {
+proc solve::margins {design tables kit corner mode vdd power_dbm {gm_scale 1.0}} {
     set design [at_corner $design $kit $corner]
-    set op [mode_point $design $tables $corner $mode $vdd]
+    set op [mode_point $design $tables $corner $mode $vdd $gm_scale]
     set centre [dict get $design f_$mode]
     set result [analyse $design $op $mode $centre [kelvin $tables $corner]]
 
@@ -631,29 +652,6 @@ proc solve::candidate {inputs finger_width fingers n switch_width} {
     return $design
 }
 
-# Set gm, the inductors, Cin and the first CF and CX of a candidate
-proc solve::size {design tables kit limits} {
-    set design [with_gm $design [greatest_gm $design $tables $kit $limits 2e-3 80e-3]]
-
-    # Split the totals at tt with M0's Cgg at each mode's bias and the switch's whole off capacitance
-    set design [at_corner $design $kit tt]
-    set vdd [dict get $kit vdd tt]
-    set cgg_dect [dict get [mode_point $design $tables tt dect $vdd] m0 cgg]
-    set cgg_bt [dict get [mode_point $design $tables tt bt $vdd] m0 cgg]
-    set switch [dict get $design switch_figures]
-    set c_off [expr {[dict get $switch c_drain_source] + [dict get $switch c_drain_ground]}]
-    set split [quadratic [dict get $design ct_dect] [dict get $design ct_bt] $cgg_dect $cgg_bt $c_off]
-    dict set design cx [dict get $split cx]
-    dict set design cf [dict get $split cf]
-    dict set design cgg_dect $cgg_dect
-    dict set design cgg_bt $cgg_bt
-    if {[dict get $split cf] < 0} {
-        error [format "the sizing needs CF below zero (%.1f fF): M0's Cgg of %.1f fF and the switch's off path exceed the Bluetooth total of %.1f fF" \
-            [expr {[dict get $split cf] * 1e15}] [expr {$cgg_bt * 1e15}] [expr {[dict get $design ct_bt] * 1e15}]]
-    }
-    return $design
-}
-
 # Split the totals of a sized candidate at tt without failing, for the study
 proc solve::apportion {design tables kit} {
     set design [at_corner $design $kit tt]
@@ -663,10 +661,22 @@ proc solve::apportion {design tables kit} {
     set switch [dict get $design switch_figures]
     set c_off [expr {[dict get $switch c_drain_source] + [dict get $switch c_drain_ground]}]
     set split [quadratic [dict get $design ct_dect] [dict get $design ct_bt] $cgg_dect $cgg_bt $c_off]
-    dict set design cx [dict get $split cx]
-    dict set design cf [dict get $split cf]
     dict set design cgg_dect $cgg_dect
     dict set design cgg_bt $cgg_bt
+    return [draw $design $kit [dict get $split cf] [dict get $split cx]]
+}
+
+# Set CF and CX at tt, and draw them as MiM squares where the layout can, so that every other
+# corner sees its own MiM capacitance
+proc solve::draw {design kit cf cx} {
+    dict set design cf $cf
+    dict set design cx $cx
+    dict unset design cf_side
+    dict unset design cx_side
+    if {![catch {mim_side $kit tt $cf} cf_side] && ![catch {mim_side $kit tt $cx} cx_side]} {
+        dict set design cf_side $cf_side
+        dict set design cx_side $cx_side
+    }
     return $design
 }
 
@@ -700,8 +710,16 @@ proc solve::rank {inputs tables kit limits} {
                     } else {
                         dict set record status ok
                     }
-                    set noise [noise $design $tables $kit ss dect $slow_vdd]
+                    if {[catch {noise $design $tables $kit ss dect $slow_vdd} noise]} {
+                        dict set record status $noise
+                        lappend records $record
+                        continue
+                    }
                     dict set record nf_ss_dect [dict get $noise nf_db]
+                    dict set record gain_ss_dect [dict get $noise gain_db]
+                    if {[dict get $record status] eq "ok" && [dict get $noise gain_db] < [dict get $limits gain_dect]} {
+                        dict set record status "gain below the bar at ss"
+                    }
                     lappend records $record
                 }
             }
@@ -730,14 +748,15 @@ proc solve::least {records key} {
 # Choose VCAS and the largest RD that leave the headroom at the slow corner in both modes
 proc solve::bias {design tables kit limits} {
     set slow_vdd [dict get $kit vdd ss]
+    set scale [expr {1.0 + [dict get $design gm_tolerance]}]
     set best {}
     foreach fraction [dict get $design vcas_fractions] {
-        foreach length [lreverse [dict get $design rd_lengths]] {
+        foreach length [lsort -real -decreasing [dict get $design rd_lengths]] {
             dict set design vcas_fraction $fraction
             dict set design rd_l $length
             set worst {}
             foreach mode {dect bt} {
-                if {[catch {margins $design $tables $kit ss $mode $slow_vdd [dict get $limits p1db_$mode]} result]} {
+                if {[catch {margins $design $tables $kit ss $mode $slow_vdd [dict get $limits p1db_$mode] $scale} result]} {
                     set worst [list none -1.0]
                     break
                 }
@@ -826,8 +845,7 @@ proc solve::study {design tables kit} {
         set vdd [dict get $kit vdd tt]
         set centred [centre $realised [mode_point $realised $tables tt dect $vdd] \
             [mode_point $realised $tables tt bt $vdd]]
-        dict set sized cf [dict get $centred cf]
-        dict set sized cx [dict get $centred cx]
+        set sized [draw $sized $kit [dict get $centred cf] [dict get $centred cx]]
         set row [dict create n $n ls [dict get $sized ls] lg [dict get $sized lg] ct_dect [dict get $sized ct_dect] \
             cf [dict get $sized cf] cx [dict get $sized cx] \
             cf_ok [expr {[dict get $sized cf] >= [dict get $design cf_allowance]}]]
@@ -865,6 +883,94 @@ proc solve::best_n {rows} {
     return [dict get $best n]
 }
 
+# Bias a candidate, and hold its headroom against one transient on the schematic, asking the
+# tables for more where the transient falls short
+proc solve::settle {inputs tables kit limits record folder} {
+    set headroom [dict get $inputs headroom]
+    for {set pass 0} {1} {incr pass} {
+        set design [finish $inputs $tables $kit $limits $record $headroom]
+        set transient [transient_margin $design $tables $kit $limits [file join $folder transient_$pass]]
+        if {[dict get $transient margin] >= [dict get $inputs headroom]} {
+            return [dict create design $design transient $transient]
+        }
+        if {$pass == 4} {
+            error [format "after five passes a transient still leaves %s %.0f mV of headroom" \
+                [dict get $transient device] [expr {[dict get $transient margin] * 1e3}]]
+        }
+        set headroom [expr {$headroom + [dict get $inputs headroom] - [dict get $transient margin] + 0.02}]
+    }
+}
+
+# Centre the match of a sized design at tt and draw CF and CX, since the quadratic's split lumps
+# the switch's capacitance to VSS into the gate-source total
+proc solve::centred {design tables kit} {
+    set realised [at_corner $design $kit tt]
+    set vdd [dict get $kit vdd tt]
+    set result [centre $realised [mode_point $realised $tables tt dect $vdd] [mode_point $realised $tables tt bt $vdd]]
+    check_split $result
+    set drawn [draw $design $kit [dict get $result cf] [dict get $result cx]]
+    if {![dict exists $drawn cf_side]} {
+        error [format "CF of %.1f fF or CX of %.1f fF can't be drawn" [expr {[dict get $result cf] * 1e15}] \
+            [expr {[dict get $result cx] * 1e15}]]
+    }
+    return $drawn
+}
+
+# Bias one scored candidate for the headroom, set its gm again and check it
+proc solve::finish {inputs tables kit limits record headroom} {
+    set design [candidate $inputs [dict get $record m0_wf] [dict get $record unit_nf] [dict get $record n] \
+        [dict get $record msw_w]]
+    dict set design headroom $headroom
+    set design [apportion [with_gm $design [dict get $record gm_dect]] $tables $kit]
+    set design [bias $design $tables $kit $limits]
+
+    # Set gm again, since the drain voltages move the current
+    set gm [greatest_gm $design $tables $kit $limits [expr {0.6 * [dict get $record gm_dect]}] \
+        [expr {1.2 * [dict get $record gm_dect]}] 0.5e-3]
+    set design [centred [apportion [with_gm $design $gm] $tables $kit] $tables $kit]
+
+    # Check the headroom at the new gm, and the gain and noise at the slow corner
+    set scale [expr {1.0 + [dict get $design gm_tolerance]}]
+    foreach mode {dect bt} {
+        set worst [dict get [margins $design $tables $kit ss $mode [dict get $kit vdd ss] [dict get $limits p1db_$mode] $scale] worst]
+        if {[lindex $worst 1] < $headroom} {
+            error [format "%s keeps %.0f mV in %s mode at the new gm" [lindex $worst 0] [expr {[lindex $worst 1] * 1e3}] $mode]
+        }
+        set noise [noise $design $tables $kit ss $mode [dict get $kit vdd ss]]
+        if {[dict get $noise gain_db] < [dict get $limits gain_$mode]} {
+            error [format "gain_%s of %.2f dB at ss is below the bar" $mode [dict get $noise gain_db]]
+        }
+        dict set design nf_ss_$mode [dict get $noise nf_db]
+    }
+    return $design
+}
+
+# Give the overrides that put a sizing on the schematic in the noise and swing runs
+proc solve::schematic_overrides {design} {
+    set overrides [dict create]
+    foreach name {m0_w m0_nf ma_w ma_nf m1_w m1_nf mac_w mac_nf msw_w msw_nf rd_l ls lg cin} {
+        dict set overrides $name [dict get $design $name]
+    }
+    if {[dict exists $design cf_side]} {
+        foreach {name side} {cf_w cf_side cf_l cf_side cx_w cx_side cx_l cx_side} {
+            dict set overrides $name [dict get $design $side]
+        }
+    }
+    return $overrides
+}
+
+# Give the least margin of a transient of the sizing on the schematic at ss, DECT mode, at the
+# P1dB bar, with VG for gm at its upper tolerance
+proc solve::transient_margin {design tables kit limits folder} {
+    set realised [at_corner $design $kit ss]
+    set op [mode_point $realised $tables ss dect [dict get $kit vdd ss] [expr {1.0 + [dict get $design gm_tolerance]}]]
+    set overrides [schematic_overrides $design]
+    dict set overrides vg_dect [format %.5f [expr {[dict get $op m0 vgs] + [dict get $op vs]}]]
+    set result [swing::run $folder [dict get $kit corners ss] dect [dict get $limits p1db_dect] $overrides]
+    lassign [swing::worst $result] device margin
+    return [dict create device $device margin $margin result $result]
+}
+
 # Give the untrimmed predictions of one mode at tt: bench gm, Re(Zin) at the centre and the resonance
 proc solve::predict {design tables kit mode} {
     set realised [at_corner $design $kit tt]
@@ -877,42 +983,64 @@ proc solve::predict {design tables kit mode} {
 }
 
 # Size the block from the specification and the tables
-proc solve::run {inputs tables kit limits} {
+proc solve::run {inputs tables kit limits work} {
     set started [clock milliseconds]
 
-    # Score the candidates and take the best width, finger width and switch
+    # Score the candidates, then bias the best few and take the best of those
     set records [rank $inputs $tables $kit $limits]
-    set pick [least $records nf_ss_dect]
+    set order [lsort -real -index 1 [lmap record $records {
+        expr {[dict get $record status] eq "ok" ? [list $record [dict get $record nf_ss_dect]] : [continue]}
+    }]]
+    if {[llength $order] == 0} {
+        error "no candidate meets the supply rows, the CF bound and the gain bar"
+    }
+    set finals {}
+    foreach entry [lrange $order 0 4] {
+        set record [lindex $entry 0]
+        set label "M0 [dict get $record m0_w] um, n [dict get $record n], switch [dict get $record msw_w] um"
+        if {[catch {settle $inputs $tables $kit $limits $record [file join $work [llength $finals]]} settled]} {
+            puts "solve: candidate $label: $settled"
+            continue
+        }
+        puts [format "solve: candidate %s: nf_dect %.2f dB at ss after biasing" $label [dict get $settled design nf_ss_dect]]
+        lappend finals [dict create status ok nf [dict get $settled design nf_ss_dect] record $record settled $settled]
+    }
+    if {[llength $finals] == 0} {
+        error "none of the best candidates can be biased for the headroom, the CF allowance and the gain bars"
+    }
+    set best [least $finals nf]
+    set pick [dict get $best record]
+    set settled [dict get $best settled]
+    set design [dict get $settled design]
+    dict set pick nf_rank [dict get $pick nf_ss_dect]
+    dict set pick nf_ss_dect [dict get $design nf_ss_dect]
     puts [format "solve: best candidate M0 %g um (%d fingers of %g um), switch %g um, n %g, gm_dect %.2f mS, nf_dect %.2f dB at ss" \
-        [dict get $pick m0_w] [expr {[dict get $inputs n_units] * [dict get $pick unit_nf]}] [dict get $pick m0_wf] \
-        [dict get $pick msw_w] [dict get $pick n] [expr {[dict get $pick gm_dect] * 1e3}] [dict get $pick nf_ss_dect]]
+        [dict get $design m0_w] [dict get $design m0_nf] [dict get $design m0_wf] [dict get $design msw_w] \
+        [dict get $design n] [expr {[dict get $design gm_dect] * 1e3}] [dict get $design nf_ss_dect]]
 
-    # Run the n study on that device and take n from it
-    set design [candidate $inputs [dict get $pick m0_wf] [dict get $pick unit_nf] [dict get $pick n] [dict get $pick msw_w]]
-    set design [with_gm $design [dict get $pick gm_dect]]
+    # Run the n study on that device and its bias, and take n from it
     set study [study $design $tables $kit]
     set n [best_n $study]
     puts "solve: the n study picks n = $n"
-    dict set design n $n
-    set design [apportion [with_gm $design [dict get $pick gm_dect]] $tables $kit]
-    check_split $design
-
-    # Set VCAS and RD for the headroom, then gm again, since the drain voltages move the current
-    set design [bias $design $tables $kit $limits]
-    set gm [greatest_gm $design $tables $kit $limits [expr {0.9 * [dict get $pick gm_dect]}] \
-        [expr {1.2 * [dict get $pick gm_dect]}] 0.5e-3]
-    set design [apportion [with_gm $design $gm] $tables $kit]
-    check_split $design
+    if {$n != [dict get $design n]} {
+        dict set pick n $n
+        set settled [settle $inputs $tables $kit $limits $pick [file join $work n_$n]]
+        set design [dict get $settled design]
+        dict set pick nf_ss_dect [dict get $design nf_ss_dect]
+    }
+    set transient [dict get $settled transient]
     puts [format "solve: VCAS %.2f VDD, RD %.2f um long, gm_dect %.2f mS" [dict get $design vcas_fraction] \
-        [dict get $design rd_l] [expr {$gm * 1e3}]]
+        [dict get $design rd_l] [expr {[dict get $design gm_dect] * 1e3}]]
 
-    # Centre the match at tt and draw the capacitors
-    set realised [at_corner $design $kit tt]
+    # Run the study again at the final bias for the report, and say if it would pick otherwise
+    set study [study $design $tables $kit]
+    set again [best_n $study]
+    if {$again != $n} {
+        puts "solve: at the final bias the study would pick n = $again, not $n"
+    }
+
+    # Draw the centred capacitors at tt
     set vdd [dict get $kit vdd tt]
-    set centred [centre $realised [mode_point $realised $tables tt dect $vdd] [mode_point $realised $tables tt bt $vdd]]
-    check_split $centred
-    dict set design cf_side [mim_side $kit tt [dict get $centred cf]]
-    dict set design cx_side [mim_side $kit tt [dict get $centred cx]]
     set design [at_corner $design $kit tt]
 
     # Predict, budget and check the sized block
@@ -927,10 +1055,11 @@ proc solve::run {inputs tables kit limits} {
         }
     }
     set supply [supply_table $design $tables $kit $limits]
-    set headroom [dict create]
+    set headroom_table [dict create]
+    set scale [expr {1.0 + [dict get $design gm_tolerance]}]
     foreach mode {dect bt} {
-        set result [margins $design $tables $kit ss $mode [dict get $kit vdd ss] [dict get $limits p1db_$mode]]
-        dict set headroom $mode [dict get $result margins]
+        set result [margins $design $tables $kit ss $mode [dict get $kit vdd ss] [dict get $limits p1db_$mode] $scale]
+        dict set headroom_table $mode [dict get $result margins]
         if {[lindex [dict get $result worst] 1] < [dict get $design headroom]} {
             error [format "the sizing leaves %s %.0f mV of headroom in %s mode at ss, less than %.0f mV" \
                 [lindex [dict get $result worst] 0] [expr {[lindex [dict get $result worst] 1] * 1e3}] $mode \
@@ -939,6 +1068,10 @@ proc solve::run {inputs tables kit limits} {
     }
     if {[dict get $supply worst margin_ma] < 0} {
         error "the sizing breaks the supply row idd_[dict get $supply worst mode] at [dict get $supply worst corner]"
+    }
+    if {[dict get $design cf] < [dict get $design cf_allowance]} {
+        error [format "the centred CF of %.1f fF is below the wiring allowance of %.0f fF" \
+            [expr {[dict get $design cf] * 1e15}] [expr {[dict get $design cf_allowance] * 1e15}]]
     }
 
     # Size the cascode divider at tt
@@ -951,7 +1084,7 @@ proc solve::run {inputs tables kit limits} {
     }
 
     return [dict create design $design predictions $predictions budgets $budgets supply $supply \
-        headroom $headroom study $study records $records pick $pick \
+        headroom $headroom_table study $study study_n $again records $records pick $pick transient $transient \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
@@ -998,7 +1131,17 @@ proc solve::tables {folder corners} {
 
 # Read the bars that the solver sizes against
 proc solve::bars {rows} {
-    return [dict create idd_dect [limits::bar $rows idd_dect max] idd_bt [limits::bar $rows idd_bt max] \
+    set supplies {}
+    foreach name {idd_dect idd_bt} {
+        if {![dict exists $rows $name at] || ![regexp {vdd\s*=\s*([0-9.eE+-]+)} [dict get $rows $name at] -> vdd]} {
+            error "spec row $name gives no supply in its at"
+        }
+        lappend supplies $vdd
+    }
+    if {[lindex $supplies 0] != [lindex $supplies 1]} {
+        error "the supply rows are given at two supplies: $supplies"
+    }
+    return [dict create idd_vdd [lindex $supplies 0] idd_dect [limits::bar $rows idd_dect max] idd_bt [limits::bar $rows idd_bt max] \
         p1db_dect [limits::bar $rows p1db_dect min] p1db_bt [limits::bar $rows p1db_bt min] \
         nf_dect [limits::bar $rows nf_dect max] nf_bt [limits::bar $rows nf_bt max] \
         gain_dect [limits::bar $rows gain_dect min] gain_bt [limits::bar $rows gain_bt min]]
@@ -1096,7 +1239,7 @@ proc solve::main {options command} {
     foreach corner $corners {
         dict set limits vdd_[dict get $corner name] [dict get $corner vdd]
     }
-    set result [run $inputs $tables $kit $limits]
+    set result [run $inputs $tables $kit $limits [file join [dict get $options work] run]]
     dict set result kit $kit
     report $result $limits
     dict set result checks [study::checks $inputs $tables $kit $limits [dict get $result design] \

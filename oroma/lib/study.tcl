@@ -3,6 +3,8 @@
 namespace eval study {
     variable ratio_bar 1.4
     variable share_bar 0.10
+    variable sized_db 0.3
+    variable sized_gm 0.05
     variable check_n {1 4 12}
 }
 
@@ -229,14 +231,23 @@ proc study::markdown {result limits commit} {
     lappend lines "" "!\[DECT noise figure against n\](n_study.svg)" ""
     set ideal_falls [falls [lmap row $rows {dict get $row nf_tt_ideal}]]
     lappend lines "With ideal parts the noise figure [expr {$ideal_falls ? "falls at every step of n" : "does not fall at every step of n"}], as equation (81) states." \
-        "With Q-limited parts the least slow-corner figure is at n = [dict get $design n], which the solver takes." \
+        [expr {[dict get $result study_n] == [dict get $design n] ?
+            "Among the n whose CF covers the wiring allowance, the least Q-limited slow-corner figure is at n = [dict get $design n], which the solver takes." :
+            "The solver took n = [dict get $design n] from the study at the first bias; at the final bias, shown here, the study would pick n = [dict get $result study_n]."}] \
         "A CF below the wiring allowance of [format %.0f [expr {[dict get $design cf_allowance] * 1e15}]] fF rules an n out, because the layout adds that much" \
         "capacitance on RFIN and the trim needs room to remove it." ""
 
     # Verdict and budget
+    set sized [dict get $result checks sized]
+    set spice_verdict [expr {[dict get $sized ngspice_db] <= $limit ? "meets" : "does not meet"}]
     lappend lines "## Noise at the slow corner" "" \
         [format "At ss, 85 C and %.2f V, with gm held at %.2f mS, the solver predicts nf_dect = %.2f dB for its sizing, which %s the %g dB limit." \
             [dict get $limits vdd_ss] [expr {[dict get $design gm_dect] * 1e3}] $slow $verdict $limit] \
+        [format "ngspice on the schematic with the same sizes and the model's VG reads %.2f dB, which %s it (the model gives %.2f dB there without the gate poly, and M0's gm reads %.2f mS in ngspice against %.2f mS in the model)." \
+            [dict get $sized ngspice_db] $spice_verdict [dict get $sized model_db] \
+            [expr {[dict get $sized ngspice_gm] * 1e3}] [expr {[dict get $sized model_gm] * 1e3}]] \
+        [expr {[llength [dict get $sized misses]] == 0 ? "Both agree within 0.3 dB and 5 %." : "This misses the bars of 0.3 dB and 5 % in: [join [dict get $sized misses] {, }]."}] \
+        "Neither figure holds the wiring and gate poly of the layout. For the committed design, doc/first_sizing.md gives the figures of the extracted block beside which the schematic figures of the check below can be set." "" \
         "The budget below gives each part's share of the noise factor F, so that F = 1 plus the sum of a column." ""
     set groups {lg ls cin m0 rg msw rd m1 ma mac rb rp}
     set header "| Term |"
@@ -307,21 +318,29 @@ proc study::markdown {result limits commit} {
     lappend lines "## Headroom and supply" "" \
         [format "The margins below are VDS - VDSAT at ss, 85 C and %.2f V with RFOUT swinging at the P1dB bar of each mode (%g dBm)," \
             [dict get $limits vdd_ss] [dict get $limits p1db_dect]] \
-        "from the tables, with VDSAT taken as 2 / (gm/ID). MAC's drain sits at VDD until the servo exists." "" \
+        "from the tables, with VDSAT the model's own saturation voltage and gm [format %.0f [expr {[dict get $design gm_tolerance] * 100}]] % above its target. MAC's drain sits at VDD until the servo exists." "" \
         "| Device | DECT margin (mV) | Bluetooth margin (mV) |" "|---|---|---|"
     foreach device {m0 m1 ma mac} {
         lappend lines [format "| %s | %.0f | %.0f |" [string toupper $device] \
             [expr {[dict get $result headroom dect $device margin] * 1e3}] [expr {[dict get $result headroom bt $device margin] * 1e3}]]
     }
     set transient [dict get $result checks swing]
-    lappend lines "" [format "For the committed design the tables give these DECT margins, and a one-tone transient on the schematic at %g dBm with the same VG gives the least margin over four periods:" \
+    lappend lines "" [format "For the committed design the tables give these DECT margins at the operating point and with the swing added, and a one-tone transient on the schematic at %g dBm with the same VG gives the margin at its operating point and the least margin over four periods:" \
         [dict get $limits p1db_dect]] "" \
-        "| Device | Tables (mV) | Transient (mV) |" "|---|---|---|"
+        "| Device | Tables, DC (mV) | Transient, DC (mV) | Tables, with swing (mV) | Transient, least (mV) |" "|---|---|---|---|---|"
     foreach device {m0 m1 ma mac} {
-        lappend lines [format "| %s | %.0f | %.0f |" [string toupper $device] \
-            [expr {[dict get $transient tables $device margin] * 1e3}] [expr {[dict get $transient transient $device min_margin] * 1e3}]]
+        set figures [dict get $transient tables $device]
+        lappend lines [format "| %s | %.0f | %.0f | %.0f | %.0f |" [string toupper $device] \
+            [expr {([dict get $figures vds] - [dict get $figures vdsat]) * 1e3}] \
+            [expr {[dict get $transient transient $device dc_margin] * 1e3}] \
+            [expr {[dict get $figures margin] * 1e3}] [expr {[dict get $transient transient $device min_margin] * 1e3}]]
     }
-    lappend lines "" "The tables leave out M1's body effect and take VDSAT from gm/ID, which is why the two differ." "" \
+    set transient [dict get $result transient]
+    lappend lines "" [format "A transient of the solver's own sizing on the schematic at ss in DECT mode, at the same power and with VG for gm %.0f %% above its target, leaves %s %.0f mV." \
+        [expr {[dict get $design gm_tolerance] * 100}] [string toupper [dict get $transient device]] [expr {[dict get $transient margin] * 1e3}]] \
+        [format "The tables were asked for %.0f mV to reach that." [expr {[dict get $design headroom] * 1e3}]]
+    lappend lines "" "The tables hold each device with its source on the body, so the solver raises M1's gate by a body" \
+        "shift measured at one current density, and it takes the swing from the small-signal gain." "" \
         "The supply rows are checked at 1.8 V with gm [format %.0f [expr {[dict get $design gm_tolerance] * 100}]] % above its target. The block current counts M0, two servo" \
         "branches of M0's current over N and the op-amp and bias currents." "" \
         "| Corner | Mode | M0 (mA) | Block (mA) | Limit (mA) |" "|---|---|---|---|---|"
@@ -343,19 +362,28 @@ proc study::check_swing {design tables kit limits folder} {
     return [dict create tables [dict get $tables_result margins] transient $transient vg $vg power_dbm $power]
 }
 
-# Run the solver's own sizing in ngspice on the schematic at ss with the model's VG for the gm target
+# Run the solver's own sizing in ngspice on the schematic at ss with the model's VG for the gm target,
+# and say whether the noise figure and gm agree within their bars
 proc study::check_sized {design tables kit folder} {
+    variable sized_db
+    variable sized_gm
     set model [model_point $design $tables $kit ss dect]
-    set overrides [dict create vg_dect [format %.5f [dict get $model vg]]]
-    foreach name {m0_w m0_nf ma_w ma_nf m1_w m1_nf mac_w mac_nf msw_w msw_nf rd_l rcas_top_l rcas_bot_l ls lg cin} {
+    set overrides [solve::schematic_overrides $design]
+    dict set overrides vg_dect [format %.5f [dict get $model vg]]
+    foreach name {rcas_top_l rcas_bot_l} {
         dict set overrides $name [dict get $design $name]
     }
-    foreach {name side} {cf_w cf_side cf_l cf_side cx_w cx_side cx_l cx_side} {
-        dict set overrides $name [dict get $design $side]
-    }
     set simulated [noisesim::run $folder [corner_dict $kit ss] dect $overrides]
+    set misses {}
+    if {abs([dict get $model nf_db] - [dict get $simulated nf_db]) > $sized_db} {
+        lappend misses nf_db
+    }
+    if {abs([dict get $simulated m0_gm] / [dict get $model gm] - 1) > $sized_gm} {
+        lappend misses gm
+    }
     return [dict create model_db [dict get $model nf_db] ngspice_db [dict get $simulated nf_db] \
-        model_gm [dict get $model gm] ngspice_gm [dict get $simulated m0_gm] vg [dict get $model vg]]
+        model_gm [dict get $model gm] ngspice_gm [dict get $simulated m0_gm] vg [dict get $model vg] \
+        compare [compare_terms $model $simulated] misses $misses]
 }
 
 # Run the ngspice checks of the model on the committed design

@@ -22,6 +22,7 @@ namespace eval swing {
     variable number {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$}
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 {} 1}
 }
+source [file join $swing::root oroma lib noisesim.tcl]
 
 # Give the value of a number with a spice scale suffix
 proc swing::spice_number {text} {
@@ -181,9 +182,15 @@ proc swing::deck {folder corner mode power_dbm overrides} {
     }
     set parameters [parameters $folder $overrides]
     set parameters_text [slurp $parameters "parameter copy"]
-    set netlist_text [slurp $netlist "schematic netlist (make netlists)"]
+    slurp $netlist "schematic netlist (make netlists)"
+
+    # Put overridden device sizes into a copy of the netlist, as the noise breakdown does
+    set sizes [dict filter $overrides script {name value} {dict exists [noisesim::size_map] [string tolower $name]}]
+    set used_netlist [noisesim::write_netlist $netlist [file join $folder lna_top.spice] \
+        [params::read_spice $parameters] $sizes]
+    set netlist_text [slurp $used_netlist "schematic netlist copy"]
     if {![regexp -nocase -line {^\.subckt\s+lna_top\s} $netlist_text]} {
-        error "no .subckt lna_top in $netlist"
+        error "no .subckt lna_top in $used_netlist"
     }
     set network [file join $root benches lna_network.spice]
     set network_text [slurp $network "bench network"]
@@ -205,7 +212,7 @@ proc swing::deck {folder corner mode power_dbm overrides} {
     set lines [list "* swing of lna_top, $mode mode, [dict get $corner name] at [dict get $corner vdd] V and [dict get $corner temp] C, $power_dbm dBm"]
     lappend lines {*}[spice::corner_models $corner]
     lappend lines ".temp [dict get $corner temp]" ".param vdd = [dict get $corner vdd]" \
-        ".include $netlist" ".include $parameters"
+        ".include $used_netlist" ".include $parameters"
     set mode_lines [list "" "* set the mode and the tone" \
         ".param fc = {[dict get $setting frequency]}" ".param vmode = [dict get $setting vmode]" \
         ".param vgate = {[dict get $setting gate]}" ".param rsource = $source_ohms" \
@@ -217,7 +224,7 @@ proc swing::deck {folder corner mode power_dbm overrides} {
     # refuse an override that no line of the deck reads
     set used [join [list $netlist_text $network_text $parameters_text [join $mode_lines \n]] \n]
     dict for {name value} $overrides {
-        if {![uses $used $name]} {
+        if {![dict exists $sizes $name] && ![uses $used $name]} {
             error "override $name is read by no line of the $mode deck, and the schematic netlist holds every device size as a number"
         }
     }

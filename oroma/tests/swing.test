@@ -147,9 +147,19 @@ test run-unknown-override {an override of a name the parameter file lacks fails}
     swing::run [makeDirectory unknown_override] [corner tt] dect -20 {nokit_w 2}
 } -returnCodes error -match glob -result {unknown parameter nokit_w: no .param line in *design/lna_params.spice}
 
-test run-unused-override {an override of a size the schematic netlist holds as a number fails} -body {
-    swing::run [makeDirectory unused_override] [corner tt] dect -20 {m0_w 120}
-} -returnCodes error -match glob -result {override m0_w is read by no line of the dect deck*}
+test run-unused-override {an override that no line of the deck reads fails} -body {
+    swing::run [makeDirectory unused_override] [corner tt] dect -20 {cdd_n 2}
+} -returnCodes error -match glob -result {override cdd_n is read by no line of the dect deck*}
+
+test deck-size-override {an overridden device size lands in a copy of the netlist that the deck includes} -body {
+    set folder [makeDirectory size_override]
+    lassign [swing::deck $folder [corner tt] dect -20 {m0_w 120 m0_nf 48}] deck
+    set copy [file join $folder lna_top.spice]
+    set channel [open $copy]
+    set text [read $channel]
+    close $channel
+    list [string match "*.include $copy*" $deck] [regexp -line {^XM0 .* W=120 nf=48 } $text]
+} -result {1 1}
 
 test run-garbled-override {an override that is not a number fails} -body {
     swing::run [makeDirectory garbled_override] [corner tt] dect -20 {vg_dect 0.8x}

@@ -54,19 +54,23 @@ The solver follows the multistandard adaptive LNA thesis (sections 7.2 and 7.5 a
 each M0 width and finger width it takes the largest gm_dect that both supply rows allow at every corner
 with gm 5 % above its target, then scores every n and switch width by the DECT noise figure at ss, 85 C
 with gm held. Each candidate is a small-signal network of the block and its bench parts, with M0, M1, MA
-and MAC from the tables at their own drain voltage and corner, and the switch, the MiM capacitors and
-the poly resistors from small ngspice runs of the kit. The n study then picks n, VCAS and RD are set
-for 50 mV of headroom at ss with RFOUT swinging at the P1dB bar, and CF and CX are centred at tt. A
-sizing that needs CF below zero, breaks a supply row or leaves less headroom is rejected.
+and MAC from the tables at their own drain voltage and corner, and the switch, the MiM capacitors, the
+poly resistors and M1's body effect from small ngspice runs of the kit. The best five candidates are
+then biased (VCAS and RD for 50 mV of headroom at ss with RFOUT swinging at the P1dB bar), centred at
+tt and held to the headroom by a one-tone transient of their own sizes on the schematic, and the best
+of them is taken. The n study then confirms n. A sizing that needs CF below zero or below the wiring
+allowance, breaks a supply or gain row, or leaves less headroom is rejected. The predicted noise figure
+is reported against its row, not used to reject.
 
 | Output | Contents |
 |---|---|
 | `build/oroma/solve/lna.tcl` | the result as a Tcl dict: sizes, predictions, budgets, the study and the checks |
 | `doc/n_study.md` and `doc/n_study.svg` | the n study, the noise budget, the ngspice checks, headroom and supply |
 
-The solver also runs three checks of its model against ngspice on the schematic of the committed design:
-the noise terms at tt and ss, the noise figure at three n with ideal parts, and the headroom against a
-one-tone transient. `make test` runs the first two at tt in `oroma/tests/solve.test`.
+The solver also checks its model against ngspice on the schematic: the noise terms of the committed
+design at tt and ss, its noise figure at three n with ideal parts, its headroom against a one-tone
+transient, and the noise figure and gm of the solver's own sizing at ss. `make test` runs the first two
+at tt in `oroma/tests/solve.test`. `make solve` takes about 100 s on one core.
 
 ## Testbenches
 
