@@ -20,7 +20,7 @@ set finger_widths {2.0 2.25 2.5}
 set unit_fingers {12 16 20 24 28 32}
 
 # Gate inductor over source inductor, for the study and the pick
-set n_values {1 2 4 6 9 12 16}
+set n_values {1 2 4 6 9 12 16 20 24 32}
 
 # Cascode row, of the same width as the input row
 set m1_l 0.15

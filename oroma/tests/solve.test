@@ -110,7 +110,7 @@ test network-singular {a floating node fails} -body {
 test inputs-read {the committed inputs read with their lists} -body {
     set inputs [solve::read_inputs oroma/inputs/lna.tcl]
     list [dict get $inputs n_units] [llength [dict get $inputs n_values]] [dict get $inputs headroom]
-} -result {3 7 0.05}
+} -result {3 10 0.05}
 
 foreach {name text message} {
     missing-name "set f_dect 1.9e9\n" {*: f_bt missing}
