@@ -234,10 +234,11 @@ proc study::markdown {result limits commit} {
     foreach corner {tt ss} {
         set least [lindex [lsort -real -index 1 [lmap row $rows {list [dict get $row n] [dict get $row nf_${corner}_q]}]] 0 0]
         lappend turns [expr {$least == [dict get [lindex $rows end] n] ?
-            "keeps falling up to n = $least at $corner" : "is least at n = $least at $corner, where the Lg loss turns it"}]
+            "At $corner the Q-limited figure keeps falling up to n = $least, whatever CF it needs." :
+            "At $corner the Q-limited figure is least at n = $least, where the Lg loss turns it, whatever CF it needs."}]
     }
     lappend lines "With ideal parts the noise figure [expr {$ideal_falls ? "falls at every step of n" : "does not fall at every step of n"}], as equation (81) states." \
-        "With Q-limited parts, whatever CF it needs, it [join $turns { and }]." \
+        {*}$turns \
         [expr {[dict get $result study_n] == [dict get $design n] ?
             "Among the n whose CF covers the wiring allowance, the least Q-limited slow-corner figure is at n = [dict get $design n], which the solver takes." :
             "The solver took n = [dict get $design n] from the study at the first bias; at the final bias, shown here, the study would pick n = [dict get $result study_n]."}] \
