@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TABLES := $(shell tclsh oroma/oroma.tcl characterise --list)
 GMID := $(TABLES:%=tests/cases/gmid/%.tsv)
 
-.PHONY: all design netlists layout signoff test clean tables solve FORCE
+.PHONY: all design netlists layout signoff test clean tables solve check-solver FORCE
 
 all: netlists layout
 
@@ -52,6 +52,10 @@ tests/cases/mismatch/avt.tsv: FORCE
 # Size the LNA and write the n study
 solve: netlists
 	tclsh oroma/oroma.tcl solve
+
+# Run the solver's sizing on the schematic and compare its predictions
+check-solver: netlists
+	tclsh oroma/oroma.tcl check-solver
 
 # Compute the M0 gate resistance of the drawn fingers
 benches/gate_resistance.spice: benches/gate_resistance.tcl design/lna_params.tcl

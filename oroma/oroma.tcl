@@ -1,7 +1,7 @@
 # OROMA command line
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study} {
+foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver} {
     source [file join $root oroma lib $library.tcl]
 }
 source [file join $root benches gate_resistance.tcl]
@@ -11,6 +11,7 @@ proc usage {} {
     puts stderr "       tclsh oroma/oroma.tcl characterise --list"
     puts stderr "       tclsh oroma/oroma.tcl fit-avt ?--out DIR? ?--work DIR?"
     puts stderr "       tclsh oroma/oroma.tcl solve ?--inputs FILE? ?--out FILE? ?--work DIR? ?--doc FILE?"
+    puts stderr "       tclsh oroma/oroma.tcl check-solver ?--result FILE? ?--work DIR?"
     exit 2
 }
 
@@ -79,6 +80,16 @@ switch -- $command {
         }
         if {[catch {solve::main $values "tclsh oroma/oroma.tcl solve [join $words]"} message]} {
             puts stderr "solve: $message"
+            exit 1
+        }
+    }
+    check-solver {
+        lassign [options $words {result build/oroma/solve/lna.tcl work build/oroma/check_solver}] positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {checksolver::main $values "tclsh oroma/oroma.tcl check-solver [join $words]"} message]} {
+            puts stderr "check-solver: $message"
             exit 1
         }
     }

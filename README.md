@@ -72,6 +72,22 @@ design at tt and ss, its noise figure at three n with ideal parts, its headroom 
 transient, and the noise figure and gm of the solver's own sizing at ss. `make test` runs the first two
 at tt in `oroma/tests/solve.test`. `make solve` takes about 100 s on one core.
 
+## Solver check
+
+`make check-solver` puts the sizing of `build/oroma/solve/lna.tcl` on the schematic at tt and compares
+the solver's untrimmed predictions with ngspice. It runs `tclsh oroma/oroma.tcl check-solver`, and you can
+give it another result with `--result FILE` and another run folder with `--work DIR`. In each mode the
+schematic gets the sizes, the bench parts and the VG that the solver predicts for the gm target. An .ac
+sweep from 0.8 to 1.25 times the mode centre, driven at PIN without the 50 ohm source, gives Re(Zin) at
+the centre and the frequency where Im(Zin) crosses zero. The gm is the bench gm of `benches/gm_dect.sp`
+and `benches/gm_bt.sp` at 100 MHz.
+
+The command prints every prediction that lies more than 15 % from ngspice, the largest difference
+first, then a table of all six figures, and writes both to `build/oroma/check_solver/misses.tcl`. A miss
+does not fail the command. It exits 0 whenever it ran, and fails only when a run fails, a figure is
+missing or the result file is missing or garbled. It takes a few seconds. `make test` runs it on the
+committed design in `oroma/tests/check_solver.test`.
+
 ## Testbenches
 
 Every bench is a plain ngspice deck in `benches/` that signoff runs on the extracted `lna_top` at the
