@@ -194,9 +194,17 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The schematic netlists carry no ad, as, pd or ps, so ``--schematic`` runs have little junction
        capacitance (3.1 fF cdd on the off switch), and first sizing runs on the schematic were optimistic.
      - minor
-     - None yet. Sign-off and every trim in ``doc/first_sizing.md`` after the first used the extracted
-       netlist.
-     - Not covered.
+     - Every MOS instance of ``xschem/lna_core.sch`` and ``xschem/lna_band_switch.sch`` takes ad, as,
+       pd and ps from ``oroma/lib/diffusion.tcl`` through ``tcleval()``, and its own ``lvs_format``
+       writes them on the netlist line. The formula adds up the diffusion columns of the drawn fingers,
+       with the kit generator's rules for MSW, M1 and MAC and the hand-drawn pairs of the input row for
+       M0 and MA, and gives the sums that Magic extracts for all five devices. ``xschem/netlist.tcl``
+       rejects a netlist with a MOS line that lacks any of them, and ``noisesim::write_netlist``
+       recomputes them for a device whose W, nf or L an override changes.
+     - ``oroma/tests/junctions.test``: ``m0-sums`` holds the M0 sums to the extracted ones,
+       ``msw-cdd`` reads the off MSW at tt and 2.4 GHz at 50.8 fF on the schematic against 52.0 fF on
+       the extracted fingers (31.8 fF without the diffusion), ``planted-no-ad`` fails a line without
+       ad, and ``override-m0-width`` checks the recomputed copy.
    * - 25
      - Rollett k alone does not show unconditional stability.
      - minor

@@ -43,10 +43,11 @@ L=tcleval($msw_l)
 W=tcleval($msw_w)
 nf=tcleval($msw_nf)
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="tcleval([diffusion::value generator ad $msw_w $msw_nf $msw_l])"
+pd="tcleval([diffusion::value generator pd $msw_w $msw_nf $msw_l])"
+as="tcleval([diffusion::value generator as $msw_w $msw_nf $msw_l])"
+ps="tcleval([diffusion::value generator ps $msw_w $msw_nf $msw_l])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8

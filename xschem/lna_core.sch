@@ -41,10 +41,11 @@ L=tcleval($m0_l)
 W=tcleval($m0_w)
 nf=tcleval($m0_nf)
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="tcleval([diffusion::value pairs ad $m0_w $m0_nf $m0_l])"
+pd="tcleval([diffusion::value pairs pd $m0_w $m0_nf $m0_l])"
+as="tcleval([diffusion::value pairs as $m0_w $m0_nf $m0_l])"
+ps="tcleval([diffusion::value pairs ps $m0_w $m0_nf $m0_l])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -55,10 +56,11 @@ L=tcleval($m1_l)
 W=tcleval($m1_w)
 nf=tcleval($m1_nf)
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="tcleval([diffusion::value generator ad $m1_w $m1_nf $m1_l])"
+pd="tcleval([diffusion::value generator pd $m1_w $m1_nf $m1_l])"
+as="tcleval([diffusion::value generator as $m1_w $m1_nf $m1_l])"
+ps="tcleval([diffusion::value generator ps $m1_w $m1_nf $m1_l])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -69,10 +71,11 @@ L=tcleval($m0_l)
 W=tcleval($ma_w)
 nf=tcleval($ma_nf)
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="tcleval([diffusion::value pairs ad $ma_w $ma_nf $m0_l])"
+pd="tcleval([diffusion::value pairs pd $ma_w $ma_nf $m0_l])"
+as="tcleval([diffusion::value pairs as $ma_w $ma_nf $m0_l])"
+ps="tcleval([diffusion::value pairs ps $ma_w $ma_nf $m0_l])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -83,10 +86,11 @@ L=tcleval($m1_l)
 W=tcleval($mac_w)
 nf=tcleval($mac_nf)
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="tcleval([diffusion::value generator ad $mac_w $mac_nf $m1_l])"
+pd="tcleval([diffusion::value generator pd $mac_w $mac_nf $m1_l])"
+as="tcleval([diffusion::value generator as $mac_w $mac_nf $m1_l])"
+ps="tcleval([diffusion::value generator ps $mac_w $mac_nf $m1_l])"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8

@@ -16,6 +16,7 @@ file mkdir [file join $env(HOME) .xschem]
 
 # Read the bypass unit counts
 namespace eval sizes [list source [file join $root design lna_params.tcl]]
+source [file join $root oroma lib diffusion.tcl]
 array set units [list XCCAS $sizes::ccas_n XCVG $sizes::cvg_n XCDD $sizes::cdd_n]
 
 # Remove a bad netlist, so that make builds it again
@@ -71,6 +72,12 @@ foreach cell $cells {
   # Reject sizes that tcleval could not resolve
   if {[string first ? $text] >= 0} {
     fail $cell "unresolved size (?) in $netlist"
+    continue
+  }
+
+  # Require ad, as, pd and ps on every MOS line
+  if {[catch {diffusion::check_netlist $netlist} message]} {
+    fail $cell $message
     continue
   }
 

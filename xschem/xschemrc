@@ -26,5 +26,6 @@ set bespice_listen_port {}
 # Write every cell as its own .subckt with the kit LVS device lines
 set lvs_netlist 1
 
-# Load device sizes for the tcleval() attributes
+# Load device sizes and the diffusion formula for the tcleval() attributes
 oroma_source [file normalize [file join $oroma_xschem_dir .. design lna_params.tcl]]
+oroma_source [file normalize [file join $oroma_xschem_dir .. oroma lib diffusion.tcl]]

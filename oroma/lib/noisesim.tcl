@@ -25,6 +25,7 @@ namespace eval noisesim {
 }
 source [file join $noisesim::root oroma lib spice.tcl]
 source [file join $noisesim::root oroma lib params.tcl]
+source [file join $noisesim::root oroma lib diffusion.tcl]
 
 # Read a whole file
 proc noisesim::read_text {path} {
@@ -52,6 +53,23 @@ proc noisesim::size_map {} {
     }
     if {[dict size $map] == 0} {
         error "no tcleval sizes found in [file join $root xschem]"
+    }
+    return $map
+}
+
+# Map each MOS instance of the schematics to the diffusion layout that its ad attribute names
+proc noisesim::layout_map {} {
+    variable root
+    set map [dict create]
+    foreach path [lsort [glob -nocomplain [file join $root xschem *.sch]]] {
+        set cell [string tolower [file rootname [file tail $path]]]
+        set text [read_text $path]
+        foreach {all properties} [regexp -all -inline {\nC \{[^\}]*\}[^\{\n]*\{([^\}]*)\}} $text] {
+            if {[regexp {(?:^|\s)name=(\S+)} $properties -> instance]
+                    && [regexp {(?:^|\s)ad="?tcleval\(\[diffusion::value\s+(\w+)\s} $properties -> layout]} {
+                dict set map [list $cell [string tolower x$instance]] $layout
+            }
+        }
     }
     return $map
 }
@@ -120,6 +138,7 @@ proc noisesim::write_netlist {source target values overrides} {
     }
 
     set changed 0
+    set resized [dict create]
     dict for {name places} [size_map] {
         if {![dict exists $values $name]} {
             error "schematic size $name missing from the parameter file"
@@ -140,6 +159,9 @@ proc noisesim::write_netlist {source target values overrides} {
                 regsub -nocase "(\\s)$key=\\S+" $line "\\1$key=[format %.12g $expected]" line
                 lset lines $index $line
                 incr changed
+                if {[string tolower $key] in {w l nf} && [regexp -nocase {\ssky130_fd_pr__[np]fet\w*\s} $line]} {
+                    dict set resized $address $index
+                }
             } elseif {[catch {params::spice_number $drawn} number]
                     || abs($number - $expected) > 1e-9 * max(abs($expected), 1e-30)} {
                 error "$source: X$instance $key=$drawn, but $name is $expected in the parameter file; run make netlists"
@@ -149,6 +171,37 @@ proc noisesim::write_netlist {source target values overrides} {
     if {$changed == 0} {
         return $source
     }
+
+    # Recompute ad, as, pd and ps of every resized device, or its junctions stay at the old size
+    if {[dict size $resized]} {
+        set layouts [layout_map]
+    }
+    dict for {address index} $resized {
+        set instance [string toupper [lindex $address 1]]
+        if {![dict exists $layouts $address]} {
+            error "no diffusion layout for $instance of [lindex $address 0] in the schematics"
+        }
+        set line [lindex $lines $index]
+        set size {}
+        foreach key {w nf l} {
+            if {![regexp -nocase "\\s$key=(\\S+)" $line -> drawn] || [catch {params::spice_number $drawn} number]} {
+                error "$source: $instance has no usable $key"
+            }
+            lappend size $number
+        }
+        lassign $size width fingers length
+        if {abs($fingers - round($fingers)) > 1e-9} {
+            error "$instance nf=$fingers is not a whole number"
+        }
+        set geometry [diffusion::geometry [dict get $layouts $address] $width [expr {int(round($fingers))}] $length]
+        foreach key $diffusion::keys {
+            if {![regsub -nocase "(\\s)$key=\\S+" $line "\\1$key=[dict get $geometry $key]" line]} {
+                error "$source: $instance has no $key; run make netlists"
+            }
+        }
+        lset lines $index $line
+    }
+
     set channel [open $target w]
     puts $channel "* Written by oroma/lib/noisesim.tcl from $source with sizes set"
     puts -nonewline $channel [join $lines \n]

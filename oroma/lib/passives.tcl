@@ -1,7 +1,8 @@
 # Passive device figures
 
+source [file join [file dirname [file normalize [info script]]] diffusion.tcl]
+
 namespace eval passives {
-    variable grid 0.005
     variable mim_sizes {{4 4} {8 8} {12 12} {20 20} {6 16}}
     variable mim_shunt_size {12 12}
     variable resistor_lengths {5 10 20}
@@ -19,13 +20,6 @@ namespace eval passives {
     # Least nfet_01v8 finger width and length of the Magic generator (sky130A.tcl line 5246)
     variable finger_least_width 0.42
     variable finger_least_length 0.15
-
-    # Magic generator rules of nfet_01v8 in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl
-    variable diff_surround 0.06
-    variable gate_to_diffcont 0.145
-    variable contact_size 0.17
-    variable diff_extension 0.29
-    variable min_effl 0.185
 }
 
 # Check that a value is a number above zero
@@ -323,25 +317,10 @@ proc passives::poly_resistor {folder corner width} {
 # layout/lna_band_switch.tcl draws MSW with the kit generator at w = msw_w / msw_nf
 # (lines 235 and 236, "set msw_finger" and "set msw_size") and straps the odd diffusion
 # columns as drain (CXB) and the even ones as source (RFSRC) (line 307, "if {$column % 2}").
-# The generator sky130::sky130_fd_pr__nfet_01v8 in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl
-# centres each contact at gate_to_diffcont 0.145 um beyond the half length he (lines 57, 6329),
-# where he = max(min_effl, L) / 2 with min_effl 0.185 um when nf > 1 (lines 6199, 6773), and
-# surrounds the 0.17 um contact by 0.06 um of diffusion (lines 56, 61), at least diff_extension
-# 0.29 um from the gate (line 6216). Neighbouring fingers overlap by a contact and both surrounds
-# (line 6634). So
-#     end = max(0.29, (he - L/2) + 0.145 + 0.17/2 + 0.06)      outer column
-#     inner = 2 end - (2 x 0.06 + 0.17)                          shared column
-# with he - L/2 on the 5 nm grid, and a column of length d gives area W/nf d and perimeter
-# 2 (W/nf + d), gate edges included, as Magic writes for the kit (permod = 1).
+# diffusion::generator_columns holds the generator's rules and the formula.
 proc passives::switch_geometry {width fingers length} {
-    variable grid
     variable finger_least_width
     variable finger_least_length
-    variable diff_surround
-    variable gate_to_diffcont
-    variable contact_size
-    variable diff_extension
-    variable min_effl
     positive "switch width" $width
     positive "switch length" $length
     if {![string is integer -strict $fingers] || $fingers < 1} {
@@ -352,37 +331,18 @@ proc passives::switch_geometry {width fingers length} {
     }
 
     # Check that the fingers fall on the 5 nm grid
+    set grid $diffusion::grid
     set finger [expr {$width / double($fingers)}]
     set steps [expr {$finger / $grid}]
     if {abs($steps - round($steps)) > 1e-6} {
         error [format "switch width %s um does not split into %d whole fingers on the %g um grid (%.6f um each)" \
             $width $fingers $grid $finger]
     }
-    set finger [format %.6g [expr {round($steps) * $grid}]]
+    set finger [expr {round($steps) * $grid}]
     if {$finger < $finger_least_width - 1e-9} {
-        error "switch finger width $finger um is below the least width $finger_least_width um"
+        error "switch finger width [format %.6g $finger] um is below the least width $finger_least_width um"
     }
-
-    # Find the outer and shared column lengths
-    set half [expr {$fingers > 1 ? max($min_effl, $length) / 2.0 : $length / 2.0}]
-    set stretch [expr {round(($half - $length / 2.0) / $grid + 1e-6) * $grid}]
-    set end [expr {max($diff_extension, \
-        $stretch + $gate_to_diffcont + $contact_size / 2.0 + $diff_surround)}]
-    set inner [expr {round((2.0 * $end - (2.0 * $diff_surround + $contact_size)) / $grid) * $grid}]
-
-    # Sum the drain (odd) and source (even) columns
-    set sums [dict create ad 0.0 pd 0.0 as 0.0 ps 0.0]
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set run [expr {$column == 0 || $column == $fingers ? $end : $inner}]
-        lassign [expr {$column % 2 ? {ad pd} : {as ps}}] area perimeter
-        dict set sums $area [expr {[dict get $sums $area] + $finger * $run}]
-        dict set sums $perimeter [expr {[dict get $sums $perimeter] + 2.0 * ($finger + $run)}]
-    }
-    dict for {key value} $sums {
-        dict set sums $key [format %.6g $value]
-    }
-    return [dict merge [dict create finger [format %.6g $finger] end [format %.6g $end] \
-        inner [format %.6g $inner]] $sums]
+    return [diffusion::geometry generator [expr {$finger * $fingers}] $fingers $length]
 }
 
 # Measure the band switch on and off at one frequency.

@@ -1,0 +1,4 @@
+* Planted netlist for oroma/tests/junctions.test: XM0 gives a garbled ad
+.subckt planted D G S B
+XM0 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=108 nf=48 ad=17.8x as=33.48 pd=123.84 ps=245.76 m=1
+.ends
