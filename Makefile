@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TABLES := $(shell tclsh oroma/oroma.tcl characterise --list)
 GMID := $(TABLES:%=tests/cases/gmid/%.tsv)
 
-.PHONY: all design netlists layout signoff test clean tables solve check-solver FORCE
+.PHONY: all design netlists layout signoff test clean tables solve check-solver trim params FORCE
 
 all: netlists layout
 
@@ -23,7 +23,7 @@ design: netlists layout
 netlists: $(NETLISTS)
 
 # Netlist each cell with its subcells, since lna_top.spice holds their subcircuits
-build/xschem/%.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc xschem/netlist.tcl design/lna_params.tcl
+build/xschem/%.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc xschem/netlist.tcl oroma/lib/diffusion.tcl design/lna_params.tcl
 	tclsh xschem/netlist.tcl $*
 
 layout: $(GDS)
@@ -52,6 +52,13 @@ tests/cases/mismatch/avt.tsv: FORCE
 # Size the LNA and write the n study
 solve: netlists
 	tclsh oroma/oroma.tcl solve
+
+# Trim the gate bias and the match on the extracted block, then write the parameter files
+trim: netlists
+	tclsh oroma/oroma.tcl trim
+
+params:
+	tclsh oroma/oroma.tcl emit
 
 # Run the solver's sizing on the schematic and compare its predictions
 check-solver: netlists

@@ -1,7 +1,7 @@
 # OROMA command line
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver} {
+foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim} {
     source [file join $root oroma lib $library.tcl]
 }
 source [file join $root benches gate_resistance.tcl]
@@ -12,6 +12,8 @@ proc usage {} {
     puts stderr "       tclsh oroma/oroma.tcl fit-avt ?--out DIR? ?--work DIR?"
     puts stderr "       tclsh oroma/oroma.tcl solve ?--inputs FILE? ?--out FILE? ?--work DIR? ?--doc FILE?"
     puts stderr "       tclsh oroma/oroma.tcl check-solver ?--result FILE? ?--work DIR?"
+    puts stderr "       tclsh oroma/oroma.tcl trim ?--result FILE? ?--out FILE? ?--limit STEPS?"
+    puts stderr "       tclsh oroma/oroma.tcl emit ?--result FILE? ?--trim FILE|none? ?--out DIR?"
     exit 2
 }
 
@@ -78,7 +80,7 @@ switch -- $command {
         if {[llength $positional] != 0} {
             usage
         }
-        if {[catch {solve::main $values "tclsh oroma/oroma.tcl solve [join $words]"} message]} {
+        if {[catch {solve::main $values [string trim "tclsh oroma/oroma.tcl solve [join $words]"]} message]} {
             puts stderr "solve: $message"
             exit 1
         }
@@ -88,8 +90,28 @@ switch -- $command {
         if {[llength $positional] != 0} {
             usage
         }
-        if {[catch {checksolver::main $values "tclsh oroma/oroma.tcl check-solver [join $words]"} message]} {
+        if {[catch {checksolver::main $values [string trim "tclsh oroma/oroma.tcl check-solver [join $words]"]} message]} {
             puts stderr "check-solver: $message"
+            exit 1
+        }
+    }
+    trim {
+        lassign [options $words {result build/oroma/solve/lna.tcl out design/lna_trim.tcl limit 6}] positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {trim::main $values [string trim "tclsh oroma/oroma.tcl trim [join $words]"]} message]} {
+            puts stderr "trim: $message"
+            exit 1
+        }
+    }
+    emit {
+        lassign [options $words {result build/oroma/solve/lna.tcl trim design/lna_trim.tcl out design}] positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {emit::main $values [string trim "tclsh oroma/oroma.tcl emit [join $words]"]} message]} {
+            puts stderr "emit: $message"
             exit 1
         }
     }

@@ -10,13 +10,15 @@ set q_ind 10
 set q_cap 20
 set cin_ratio 20
 set cload 100e-15
+set cblock_out 1e-9
 
 # Input row, M0 in n_units units and the replica MA as one unit. The tables hold fingers of
 # 2.5 um, and a schematic M0 of 3 um fingers drew 4.7 % more gm than they predict, so the
-# finger widths stay near theirs.
+# finger widths stay near theirs. layout/lna_core.tcl draws fingers of 2 um with open drain
+# columns and straps below the metal width rules, so the search starts at 2.25 um.
 set n_units 3
 set m0_l 0.15
-set finger_widths {2.0 2.25 2.5}
+set finger_widths {2.25 2.5}
 set unit_fingers {12 16 20 24 28 32}
 
 # Gate inductor over source inductor, for the study and the pick
@@ -39,8 +41,13 @@ set rp_l 19
 set rd_w 2.85
 set rd_lengths {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
 
-# Cascode bias divider
+# Cascode bias divider and the bypass capacitors, in MiM units of cbyp_w by cbyp_l
 set rcas_w 0.35
+set cbyp_w 20
+set cbyp_l 20
+set ccas_n 1
+set cvg_n 1
+set cdd_n 4
 set divider_current 40e-6
 set vcas_fractions {0.70 0.72 0.74 0.76 0.77 0.78 0.80 0.82 0.84}
 
@@ -52,3 +59,9 @@ set gm_tolerance 0.05
 # Margins
 set headroom 0.05
 set cf_allowance 40e-15
+
+# Capacitance that the extracted layout adds beyond the model of the devices, across the gate
+# and at the CX bottom plate. trim::fit_extras took these from the S11 minima of the extracted
+# layout of commit 3ecaef6 at tt (1902.9 and 2393.2 MHz, s11min benches through signoff sim).
+set extra_gs 67.6e-15
+set extra_cxb 40.0e-15

@@ -8,6 +8,7 @@ namespace eval solve {
         f_dect f_bt source_ohms q_ind q_cap cin_ratio cload n_units m0_l finger_widths unit_fingers
         n_values m1_l m1_wf msw_l msw_wf msw_widths rb_w rb_l rp_w rp_l rd_w rd_lengths rcas_w
         divider_current vcas_fractions opamp_current bias_current gm_tolerance headroom cf_allowance
+        cbyp_w cbyp_l ccas_n cvg_n cdd_n cblock_out extra_gs extra_cxb
     }
 }
 
@@ -94,14 +95,15 @@ proc solve::load_table {folder device corner} {
 
 # Give the small-signal figures of a device of width w at one bias point
 proc solve::device {tbl w l vds vgs} {
-    set gm_id [table::value $tbl gm_id $l $vds $vgs]
+    # Take gm and gds from their own per-micron columns, the ones the bias search interpolates,
+    # since a product of two interpolated columns misses it by up to 1 % between samples
     set id [expr {[table::value $tbl id_w $l $vds $vgs] * $w}]
-    return [dict create vgs $vgs vds $vds id $id \
-        gm [expr {$gm_id * $id}] \
-        gds [expr {[table::value $tbl gds_id $l $vds $vgs] * $id}] \
+    set gm [expr {[table::value $tbl gm_w $l $vds $vgs] * $w}]
+    return [dict create vgs $vgs vds $vds id $id gm $gm \
+        gds [expr {[table::value $tbl gds_w $l $vds $vgs] * $w}] \
         cgg [expr {[table::value $tbl cgg_w $l $vds $vgs] * $w}] \
         sid_gm [table::value $tbl sid_gm $l $vds $vgs] \
-        gm_id $gm_id \
+        gm_id [expr {$gm / $id}] \
         vdsat [table::value $tbl vdsat $l $vds $vgs]]
 }
 
@@ -129,11 +131,14 @@ proc solve::operating_point {design tbl vdd gm_target rls} {
 
         # Find M0's bias for the bench gm, which the output conductance lowers through the cascode
         set inner [inside_vds $tbl M0 $vds0]
-        for {set step 0} {$step < 2} {incr step} {
+        for {set step 0} {$step < 10} {incr step} {
             set gm0 [expr {$gm_target * (1.0 + $gds0 / ($gm1 + $gds1))}]
             set vgs0 [table::vgs_for $tbl gm_w [expr {$gm0 / $m0_w}] $m0_l $inner low]
             set m0 [device $tbl $m0_w $m0_l $inner $vgs0]
             set gds0 [dict get $m0 gds]
+            if {abs($gm_target * (1.0 + $gds0 / ($gm1 + $gds1)) / $gm0 - 1) < 1e-5} {
+                break
+            }
         }
         set current [dict get $m0 id]
 
@@ -152,7 +157,8 @@ proc solve::operating_point {design tbl vdd gm_target rls} {
         set vout [expr {$vdd - $current * $rd_ohms}]
         set next0 [expr {$vd0 - $vs}]
         set next1 [expr {$vout - $vd0}]
-        set change [expr {max(abs($next0 - $vds0), abs($next1 - $vds1))}]
+        set held [expr {[dict get $m0 gm] / (1.0 + [dict get $m0 gds] / ($gm1 + $gds1))}]
+        set change [expr {max(abs($next0 - $vds0), abs($next1 - $vds1), 0.1 * abs($held / $gm_target - 1))}]
         set vds0 $next0
         set vds1 $next1
         if {$change < 1e-5} {
@@ -199,7 +205,8 @@ proc solve::network {design op mode frequency kelvin with_source} {
     variable boltzmann
     variable t0
     variable pi
-    take $design {f_dect f_bt source_ohms cin q_cap q_ind lg ls rb_ohms rg_ohms cf cx switch_figures rp_ohms rd_ohms cload}
+    take $design {f_dect f_bt source_ohms cin q_cap q_ind lg ls rb_ohms rg_ohms cf cx switch_figures rp_ohms rd_ohms cload
+        extra_gs extra_cxb}
     set omega [expr {2 * $pi * $frequency}]
     set centre [expr {$mode eq "dect" ? $f_dect : $f_bt}]
     set net [network::new $omega]
@@ -243,6 +250,10 @@ proc solve::network {design op mode frequency kelvin with_source} {
         network::capacitor net msw_ground cxb 0 [dict get $switch_figures c_drain_ground]
     }
     network::resistor net rp rp cxb 0 $rp_ohms $kelvin
+
+    # Add what the extracted layout holds beyond the devices, across the gate and at the CX bottom plate
+    network::capacitor net extra_gs rfin rfsrc $extra_gs
+    network::capacitor net extra_cxb cxb 0 $extra_cxb
 
     # Source inductor
     set rls [series_ohms inductor $ls $q_ind $centre]
@@ -369,12 +380,12 @@ proc solve::centre {design op_dect op_bt} {
 }
 
 # Fail a sizing whose CF or CX is not a capacitor
-proc solve::check_split {design} {
+proc solve::check_split {design {allowance 1}} {
     if {[dict get $design cf] < 0} {
         error [format "the sizing needs CF below zero (%.1f fF): M0 and the switch's off path exceed the Bluetooth total" \
             [expr {[dict get $design cf] * 1e15}]]
     }
-    if {[dict exists $design cf_allowance] && [dict get $design cf] < [dict get $design cf_allowance]} {
+    if {$allowance && [dict exists $design cf_allowance] && [dict get $design cf] < [dict get $design cf_allowance]} {
         error [format "the sizing leaves CF at %.1f fF, below the wiring allowance of %.0f fF" \
             [expr {[dict get $design cf] * 1e15}] [expr {[dict get $design cf_allowance] * 1e15}]]
     }
@@ -636,7 +647,8 @@ proc solve::candidate {inputs finger_width fingers n switch_width} {
     dict with inputs {}
     set m0_nf [expr {$n_units * $fingers}]
     set m0_w [expr {$m0_nf * $finger_width}]
-    set m1_nf [expr {$n_units * int(ceil($m0_w / ($n_units * $m1_wf) - 1e-9))}]
+    # Give MAC an even finger count, because the cascode row pairs its fingers about shared drains
+    set m1_nf [expr {$n_units * 2 * int(ceil($m0_w / (2 * $n_units * $m1_wf) - 1e-9))}]
     set msw_nf [expr {round($switch_width / $msw_wf)}]
     if {abs($msw_nf * $msw_wf - $switch_width) > 1e-9} {
         error "switch width $switch_width is not a whole number of $msw_wf um fingers"
@@ -659,8 +671,9 @@ proc solve::apportion {design tables kit} {
     set cgg_dect [dict get [mode_point $design $tables tt dect $vdd] m0 cgg]
     set cgg_bt [dict get [mode_point $design $tables tt bt $vdd] m0 cgg]
     set switch [dict get $design switch_figures]
-    set c_off [expr {[dict get $switch c_drain_source] + [dict get $switch c_drain_ground]}]
-    set split [quadratic [dict get $design ct_dect] [dict get $design ct_bt] $cgg_dect $cgg_bt $c_off]
+    set c_off [expr {[dict get $switch c_drain_source] + [dict get $switch c_drain_ground] + [dict get $design extra_cxb]}]
+    set split [quadratic [dict get $design ct_dect] [dict get $design ct_bt] \
+        [expr {$cgg_dect + [dict get $design extra_gs]}] [expr {$cgg_bt + [dict get $design extra_gs]}] $c_off]
     dict set design cgg_dect $cgg_dect
     dict set design cgg_bt $cgg_bt
     return [draw $design $kit [dict get $split cf] [dict get $split cx]]
@@ -916,13 +929,28 @@ proc solve::centred {design tables kit} {
     return $drawn
 }
 
+# Size the cascode divider at tt for the VCAS fraction of a design
+proc solve::divider {design kit} {
+    set total [expr {[dict get $kit vdd tt] / [dict get $design divider_current]}]
+    set sheet [by_number [dict get $kit resistor tt] [dict get $design rcas_w] "res_high_po figures at tt of width"]
+    foreach {name share} [list rcas_top_l [expr {1.0 - [dict get $design vcas_fraction]}] \
+            rcas_bot_l [dict get $design vcas_fraction]] {
+        set length [expr {([dict get $design rcas_w] * ($share * $total - [dict get $sheet ends])) / [dict get $sheet sheet]}]
+        if {$length <= 0} {
+            error "the cascode divider needs a resistor of no length for VCAS at [dict get $design vcas_fraction] VDD"
+        }
+        dict set design $name [expr {round($length * 100) / 100.0}]
+    }
+    return $design
+}
+
 # Bias one scored candidate for the headroom, set its gm again and check it
 proc solve::finish {inputs tables kit limits record headroom} {
     set design [candidate $inputs [dict get $record m0_wf] [dict get $record unit_nf] [dict get $record n] \
         [dict get $record msw_w]]
     dict set design headroom $headroom
     set design [apportion [with_gm $design [dict get $record gm_dect]] $tables $kit]
-    set design [bias $design $tables $kit $limits]
+    set design [divider [bias $design $tables $kit $limits] $kit]
 
     # Set gm again, since the drain voltages move the current
     set gm [greatest_gm $design $tables $kit $limits [expr {0.6 * [dict get $record gm_dect]}] \
@@ -948,7 +976,7 @@ proc solve::finish {inputs tables kit limits record headroom} {
 # Give the overrides that put a sizing on the schematic in the noise and swing runs
 proc solve::schematic_overrides {design} {
     set overrides [dict create]
-    foreach name {m0_w m0_nf ma_w ma_nf m1_w m1_nf mac_w mac_nf msw_w msw_nf rd_l ls lg cin} {
+    foreach name {m0_w m0_nf ma_w ma_nf m1_w m1_nf mac_w mac_nf msw_w msw_nf rd_l rcas_top_l rcas_bot_l ls lg cin} {
         dict set overrides $name [dict get $design $name]
     }
     if {[dict exists $design cf_side]} {
@@ -1074,14 +1102,6 @@ proc solve::run {inputs tables kit limits work} {
             [expr {[dict get $design cf] * 1e15}] [expr {[dict get $design cf_allowance] * 1e15}]]
     }
 
-    # Size the cascode divider at tt
-    set total [expr {$vdd / [dict get $design divider_current]}]
-    set sheet [by_number [dict get $kit resistor tt] [dict get $design rcas_w] "res_high_po figures at tt of width"]
-    foreach {name share} [list rcas_top_l [expr {1.0 - [dict get $design vcas_fraction]}] \
-            rcas_bot_l [dict get $design vcas_fraction]] {
-        set length [expr {([dict get $design rcas_w] * ($share * $total - [dict get $sheet ends])) / [dict get $sheet sheet]}]
-        dict set design $name [expr {round($length * 100) / 100.0}]
-    }
 
     return [dict create design $design predictions $predictions budgets $budgets supply $supply \
         headroom $headroom_table study $study study_n $again records $records pick $pick transient $transient \

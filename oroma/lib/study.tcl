@@ -83,7 +83,7 @@ proc study::check_trend {design tables kit folder} {
         set vdd [dict get $kit vdd tt]
         set centred [solve::centre $realised [solve::mode_point $realised $tables tt dect $vdd] \
             [solve::mode_point $realised $tables tt bt $vdd]]
-        solve::check_split $centred
+        solve::check_split $centred 0
         set cf_side [solve::mim_side $kit tt [dict get $centred cf]]
         set cx_side [solve::mim_side $kit tt [dict get $centred cx]]
         set trial [dict merge $sized [dict create cf_side $cf_side cx_side $cx_side]]
@@ -231,7 +231,7 @@ proc study::markdown {result limits commit} {
     lappend lines "" "!\[DECT noise figure against n\](n_study.svg)" ""
     set ideal_falls [falls [lmap row $rows {dict get $row nf_tt_ideal}]]
     set turns {}
-    foreach corner {tt ss} {
+    foreach corner [expr {[llength $rows] > 0 ? {tt ss} : {}}] {
         set least [lindex [lsort -real -index 1 [lmap row $rows {list [dict get $row n] [dict get $row nf_${corner}_q]}]] 0 0]
         lappend turns [expr {$least == [dict get [lindex $rows end] n] ?
             "At $corner the Q-limited figure keeps falling up to n = $least, whatever CF it needs." :
@@ -378,9 +378,6 @@ proc study::check_sized {design tables kit folder} {
     set model [model_point $design $tables $kit ss dect]
     set overrides [solve::schematic_overrides $design]
     dict set overrides vg_dect [format %.5f [dict get $model vg]]
-    foreach name {rcas_top_l rcas_bot_l} {
-        dict set overrides $name [dict get $design $name]
-    }
     set simulated [noisesim::run $folder [corner_dict $kit ss] dect $overrides]
     set misses {}
     if {abs([dict get $model nf_db] - [dict get $simulated nf_db]) > $sized_db} {

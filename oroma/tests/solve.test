@@ -155,7 +155,7 @@ test table-missing {a missing table fails} -body {
 puts "measuring the kit for the solver tests in $work"
 set corners [limits::corners signoff/lna.limits.toml]
 set inputs [solve::read_inputs oroma/inputs/lna.tcl]
-dict set inputs msw_widths 72
+dict set inputs msw_widths [expr {int([dict get [params::read_tcl design/lna_params.tcl] msw_w])}]
 set kit [solve::kit_figures $inputs $corners [file join $work kit]]
 set tables [solve::tables tests/cases/gmid $corners]
 set limits [solve::bars [limits::rows signoff/lna.limits.toml]]
@@ -175,12 +175,12 @@ test bias-outside-gm {a gm that the device can't reach in the table fails} -body
 test bench-gm {the bench gm of the DC point equals the target} -body {
     set realised [solve::at_corner $design $kit tt]
     set op [solve::mode_point $realised $tables tt dect 1.8]
-    rounded [expr {[dict get $op gm_bench] / 20e-3}] 3
+    rounded [expr {[dict get $op gm_bench] / [dict get $design gm_dect]}] 3
 } -result 1
 
 test noise-lg-hand {the Lg term is close to Rlg / Rs times T / 290 K at the DECT centre} -body {
     set noise [solve::noise $design $tables $kit tt dect 1.8]
-    set hand [expr {2 * acos(-1) * 1.9e9 * 11.9e-9 / 10 / 50 * 300.15 / 290}]
+    set hand [expr {2 * acos(-1) * 1.9e9 * [dict get $design lg] / 10 / 50 * 300.15 / 290}]
     expr {abs([dict get $noise terms lg] / $hand - 1) < 0.1}
 } -result 1
 

@@ -15,7 +15,9 @@ file mkdir $work
 puts "review: measuring the kit figures"
 set corners [limits::corners signoff/lna.limits.toml]
 set inputs [solve::read_inputs oroma/inputs/lna.tcl]
-set kit [solve::kit_figures [dict merge $inputs {msw_widths 72}] $corners [file join $work kit]]
+set committed_switch [expr {int([dict get [params::read_tcl design/lna_params.tcl] msw_w])}]
+set kit [solve::kit_figures [dict merge $inputs [list msw_widths [lsort -unique -integer [list 72 $committed_switch]]]] \
+    $corners [file join $work kit]]
 set tables [solve::tables tests/cases/gmid $corners]
 set limits [solve::bars [limits::rows signoff/lna.limits.toml]]
 foreach corner $corners {
