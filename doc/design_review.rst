@@ -8,7 +8,8 @@ simulation of the first layout, and rows 19 to 25 in a review of the built core,
 reviewer who had no part in them, with the requirements and the plan. Rows 26 to 29 were found while
 moving the sign-off to the extraction with wiring resistance. Rows 30 to 40 come from a review of
 ``oroma solve`` by a reviewer who had no part in it, with the requirements, the plan and the code, and
-rows 41 to 45 were found while building the solver. A row whose part is not built
+rows 41 to 45 were found while building the solver. Rows 46 to 51 were found while building
+``oroma trim`` and ``oroma emit`` and signing off the emitted design. A row whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -77,8 +78,10 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The 15 % solver bar is looser than the S11 window of about 10 % detuning.
      - serious
      - ``oroma trim`` centres each S11 minimum within 1 % before emit.
-     - Not yet covered: build step 3. The first sizes were centred at tt from .sp sweeps in scratch copies of the S-parameter benches
-       (``doc/first_sizing.md``).
+     - ``oroma trim`` centres both minima within 0.3 % on the extracted block at tt
+       (``design/lna_trim.tcl``: 1899.6 and 2399.4 MHz). ``oroma/tests/trim.test``:
+       ``schematic-converges`` converges from a CX 6 % off. ``oroma check-solver`` lists the untrimmed
+       predictions more than 15 % from ngspice.
    * - 11
      - An ngspice port keeps its 50 ohms at DC and pulls RFOUT to about 0.26 V.
      - moderate
@@ -351,3 +354,46 @@ yet says so and names the build step that will cover it, and its item stands in 
      - Finalists are centred with the network before they are scored, and every corner takes the MiM
        capacitance of its own corner from the drawn sides.
      - ``oroma/tests/solve_review.test``: ``rank-score-holds``, and the study in ``doc/n_study.md``.
+   * - 46
+     - The extracted layout adds capacitance that the model of the devices lacks: fitted to the S11
+       minima of the extracted hand-sized layout, about 68 fF across the gate and 40 fF at the CX bottom
+       plate. A solve with a 40 fF allowance for it took n = 16 and a 135 um M0, whose CF of 66 fF could
+       not hold it: the extracted minima sat at 1715 and 2015 MHz.
+     - serious
+     - The solve inputs ``extra_gs`` and ``extra_cxb`` put the fitted capacitance into the model's
+       network and into the Appendix B split, and ``oroma trim`` fits them again to every trimmed
+       layout (``trim::fit_extras``). With them the solver takes n = 9, and its predicted nf_dect at ss
+       is 4.03 dB.
+     - ``oroma/tests/trim.test``: ``extras-fit``. The trim result ``design/lna_trim.tcl``.
+   * - 47
+     - Fingers of 2 um in the input row leave its drain columns open and its metal 3 and metal 5 straps
+       below their width rules (LVS and DRC of a 120 um M0 of 60 fingers).
+     - moderate
+     - The solver's finger widths start at 2.25 um.
+     - ``oroma trim`` checks LVS of every trimmed layout before it simulates it.
+   * - 48
+     - An odd finger count of MAC (M1 of 27 fingers, MAC of 9) leaves the cascode row's shared drains
+       unmatched in LVS.
+     - moderate
+     - The solver gives MAC an even finger count.
+     - ``oroma trim``'s LVS check.
+   * - 49
+     - A broken layout still extracts and simulates: the 2 um row read gm_error_pct -99.997 % at tt,
+       which a trim would have chased with VG.
+     - moderate
+     - ``trim::build`` runs ``signoff run signoff/lna.toml --only lvs`` on every layout it builds and stops
+       when it does not pass.
+     - The trims of the emitted design, which passed LVS at every step.
+   * - 50
+     - The first extracted reading of the emitted design put the Bluetooth minimum at 2380.2 MHz, 0.82 %
+       low, inside the 1 % bar but with little room for the corners.
+     - minor
+     - The trim steps until both minima lie within 0.3 %, which took one step (2399.4 MHz).
+     - ``oroma/tests/trim.test``: ``schematic-converges`` and the step-limit cases.
+   * - 51
+     - The bench gm of the solver's DC point read 1 % above its target, because the bias search
+       interpolated gm per micron while the device figures multiplied the interpolated gm/ID and ID/W.
+     - minor
+     - ``solve::device`` takes gm and gds from their own per-micron columns, and the DC point settles
+       only when the bench gm holds its target.
+     - ``oroma/tests/solve.test``: ``bench-gm``.

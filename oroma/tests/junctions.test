@@ -218,9 +218,10 @@ test override-m0-width {an M0 width override recomputes its diffusion in the noi
         regexp "\\s$key=(\\S+)" $m0 -> value
         lappend found $value
     }
+    # MA keeps its 8 drains of 2.5 x 0.33
     regexp {\sad=(\S+)} $ma -> value
     lappend found $value
-} -result {96 15.84 29.76 111.84 221.76 5.94}
+} -result {96 15.84 29.76 111.84 221.76 6.6}
 
 test override-switch-fingers {an MSW finger override recomputes its diffusion and a CF override leaves it} -body {
     set folder [makeDirectory override_switch]
@@ -229,7 +230,8 @@ test override-switch-fingers {an MSW finger override recomputes its diffusion an
     regexp {\snf=(\S+)} $line -> fingers
     regexp {\sad=(\S+)} $line -> ad
     regexp {\sas=(\S+)} $line -> as
-    list $fingers $ad $as [dict get [diffusion::geometry generator 72 12 0.15] as]
-} -result {12 11.88 13.62 13.62}
+    # The 96 um switch in 12 fingers has 6 drains of 8 x 0.33
+    list $fingers $ad $as [dict get [diffusion::geometry generator 96 12 0.15] as]
+} -result {12 15.84 18.16 18.16}
 
 cleanupTests

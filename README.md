@@ -6,11 +6,11 @@ and a 2.4 GHz Bluetooth band. A fixed MiM capacitor CF across the gate and sourc
 the Bluetooth match, and in DECT mode a triode switch adds a second MiM capacitor CX, which moves the match
 down to 1.9 GHz. Lg, Ls, the input DC block and the load live off the block, in the testbenches.
 
-The sizes are typed once, in `design/lna_params.tcl` (schematics and layout scripts) and
-`design/lna_params.spice` (testbenches). The xschem schematics, the Magic layout scripts and the ngspice
-benches all read them. The first sizes are a hand calculation from the thesis equations, given in
-`doc/first_sizing.md`. The OROMA commands that will write these files from the device tables (`oroma
-solve`, `trim`, `servo` and `emit`) are not built yet.
+The sizes stand once, in `design/lna_params.tcl` (schematics and layout scripts) and
+`design/lna_params.spice` (testbenches), which `oroma emit` writes from the results of `oroma solve` and
+`oroma trim`. The xschem schematics, the Magic layout scripts and the ngspice benches all read them.
+`doc/first_sizing.md` gives the sized block, its sign-off figures and the hand sizes that came before.
+`oroma servo` is not built yet.
 
 ## Set-up and use
 
@@ -72,6 +72,24 @@ design at tt and ss, its noise figure at three n with ideal parts, its headroom 
 transient, and the noise figure and gm of the solver's own sizing at ss. `make test` runs the first two
 at tt in `oroma/tests/solve.test`. `make solve` takes about 100 s on one core.
 
+## Trim and parameter files
+
+`make trim` centres the match on the extracted block and sets the stand-in gate bias. It runs
+`tclsh oroma/oroma.tcl trim`, which starts from the solve result in `build/oroma/solve/lna.tcl`. It first
+steps VG of each mode until `gm_dect` and `gm_bt` read within 0.5 % of their targets at tt, then moves CF
+and CX until the S11 minimum of each mode lies within 0.3 % of its centre, by the two-by-two slopes of the
+solver's model. Every step writes the parameter files, builds the netlists and layout, checks LVS, and
+reads the benches `s11min_dect`, `s11min_bt`, `gm_dect` and `gm_bt` of `signoff/trim.toml` through
+`signoff sim` at tt. A trim that does not converge within its step limit (`--limit`, 6 by default), or
+that needs a CF below zero or a capacitor the layout can't draw, fails with the figures it reached. It
+writes `design/lna_trim.tcl`, with the capacitance that the extraction adds beyond the model, fitted to
+the last minima, for the next solve's `extra_gs` and `extra_cxb`. A trim takes a few minutes.
+
+`make params` writes `design/lna_params.tcl` and `design/lna_params.spice` from the solve result and
+`design/lna_trim.tcl` with `tclsh oroma/oroma.tcl emit`. The committed files are exactly what it writes:
+`oroma/tests/emit.test` runs the solver on the committed inputs, emits with the committed trim result
+and requires both files to match byte for byte.
+
 ## Solver check
 
 `make check-solver` puts the sizing of `build/oroma/solve/lna.tcl` on the schematic at tt and compares
@@ -129,13 +147,13 @@ item stands in `signoff/pending` with its reason, so the design is not finished.
 
 | Folder | Contents |
 |---|---|
-| design/ | the parameter files |
+| design/ | the parameter files that `oroma emit` writes, and the trim result |
 | xschem/ | schematics, symbols and the xschemrc |
 | layout/ | Magic Tcl scripts that draw each cell |
 | benches/ | ngspice testbenches |
 | signoff/ | lna.toml, the locked limits and the pending list |
-| oroma/ | the Tcl tool and its tcltest suite |
+| oroma/ | the Tcl tool, its solve inputs and its tcltest suite |
 | tests/ | project tests, their cases and fixtures |
-| doc/ | the sizing notes and the design review table |
+| doc/ | the sizing notes, the n study and the design review table |
 
 Everything that is built goes into `build/`, which is never committed.

@@ -1,11 +1,68 @@
-# First sizing
+# Sizing
 
-The first sizes of `lna_core`, `lna_band_switch` and the VCAS divider come from the equations of the
-multistandard adaptive LNA thesis, sections 7.2 and 7.5, worked out from the equations with a few single-device
-ngspice runs at tt, 27 C. They stand in `design/lna_params.tcl` and `design/lna_params.spice` until
-`oroma solve`, `oroma trim` and `oroma emit` exist.
+The sizes in `design/lna_params.tcl` and `design/lna_params.spice` are written by `oroma emit` from the
+result of `oroma solve` and the trim result `design/lna_trim.tcl` (README, sections Sizing and Trim and
+parameter files). The solver's study, noise budget and checks are in `doc/n_study.md`. This page gives
+the sized block and its sign-off figures, and keeps the hand sizing that came before as history.
 
-## Matching equations
+## Sized block
+
+| Part | Size |
+|---|---|
+| M0 | 3 units of 16 fingers of 2.5 um, 120 um at L = 0.15 um |
+| MA | one unit, 40 um |
+| M1 and MAC | 30 and 10 fingers of 4.5 um |
+| RD | res_high_po 2.85 by 0.9 um |
+| VCAS | 0.77 VDD from the divider |
+| MSW | 32 fingers of 3 um, 96 um |
+| CF and CX | MiM squares of 5.93 and 12.15 um |
+| gm_dect and gm_bt | 19.77 and 12.39 mS |
+| Ls, Lg and Cin | 1.332 nH, 11.99 nH (n = 9) and 11 pF |
+| VG stand-in | 0.8274 V (DECT) and 0.7656 V (Bluetooth) |
+
+The solver took n = 9 and this M0 because the extracted layout adds about 68 fF across the gate and
+40 to 53 fF at the CX bottom plate beyond its model (the solve inputs and the fit in
+`design/lna_trim.tcl`), which leaves no CF for a larger n or a wider M0. It predicts nf_dect = 4.03 dB at ss, 85 C and 1.62 V with gm held, without
+the wiring resistance of the layout (`doc/n_study.md`).
+
+`oroma trim` set VG for gm within 0.04 % at tt on the extracted block and moved CF and CX once, which
+put the S11 minima at 1899.6 MHz and 2399.4 MHz.
+
+## Figures of the extracted block
+
+These figures come from `signoff run signoff/lna.toml` on 2026-12-24, on the emitted design files
+that commit the design of this page (rc extraction, VG fixed at the trimmed values).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| s11_dect (dB) | -21.78 | -15.73 | -12.68 | at most -10 |
+| s11_bt (dB) | -27.62 | -18.77 | -16.20 | at most -10 |
+| gain_dect (dB) | 19.38 | 18.24 | 19.81 | at least 15 |
+| gain_bt (dB) | 17.45 | 16.43 | 18.32 | at least 10 |
+| nf_dect (dB) | 3.36 | 4.72 | 2.31 | at most 4 |
+| nf_bt (dB) | 3.49 | 4.62 | 2.49 | at most 5 |
+| iip3_dect (dBm) | -2.33 | -2.82 | -3.60 | at least -10 |
+| iip3_bt (dBm) | -2.36 | -3.50 | -5.50 | at least -10 |
+| idd_dect at 1.8 V (mA) | 2.56 | 2.27 | 2.90 | at most 5 |
+| idd_bt at 1.8 V (mA) | 1.28 | 1.19 | 1.35 | at most 2 |
+| gm_dect (%) | -0.05 | -20.97 | +32.11 | within 5 |
+| gm_bt (%) | -0.03 | -20.23 | +31.86 | within 5 |
+| p1db_dect (dBm, stretch) | -12.48 | -12.86 | -12.88 | at least -20 |
+| p1db_bt (dBm, stretch) | -9.32 | -9.53 | -10.40 | at least -20 |
+
+The 40-sample mismatch rows read gm_dect -2.77 to +2.47 % and gm_bt -4.07 to +4.25 % at tt. As
+before, the ss and ff columns show a block whose gm is not held, because the servo is not built, and
+nf_dect misses at ss. The fault input_w_half_s11 reads s11_dect -8.37 dB at ff and is caught, and
+switch_drain_open is caught. input_w_half_gain is not: gain_dect reads 17.00, 16.39 and 16.81 dB at tt,
+ss and ff.
+
+## History
+
+The first sizes were worked out from the thesis equations with a few single-device ngspice runs
+and typed into both parameter files, then changed from stepped runs on the extracted block. They are
+kept here with their reasons, and the figures of that design close the section.
+
+### Matching equations
 
 With Lg = n Ls, the input impedance of the inductively degenerated stage is
 
@@ -26,7 +83,7 @@ two for Ct gives Ct = sqrt(gm / (Rs (n + 1))) / w0, and then Ls = Rs Ct / gm.
 Because L = Lg + Ls is shared by both modes, Ct must scale by (1.9/2.4)^2 = 0.627, and with Ls shared
 the gm must scale by the same ratio to keep Re(Zin) at 50 ohm (thesis section 7.5).
 
-## Input device
+### Input device
 
 M0 is 3 units (N = 3) of 16 fingers of 2.25 um at L = 0.15 um, 108 um in all, and the replica MA is one
 unit. The first sizing used 8 fingers of 4.5 um a unit, and a single-device run of that M0 with
@@ -47,7 +104,7 @@ The fingers of M0 and MA were narrowed to 2.25 um so that the gate poly of M0 ad
 where 24 fingers of 4.5 um gave 5.0 ohm. At the same VG the narrower fingers gave about 10 % less gm
 on the schematic.
 
-## Band switch
+### Band switch
 
 The MiM capacitor cap_mim_m3_1 gave 206 fF for 10 x 10 um and 812 fF for 20 x 20 um, about 2.0 fF/um^2
 plus 0.15 fF/um of edge. A first switch MSW of 24 um (L = 0.15 um) has an on-resistance of 38 ohm
@@ -61,14 +118,14 @@ at VGS = 1.8 V and an off capacitance of 17 fF at 2.4 GHz.
 w CX Ron is about 0.1 at 1.9 GHz. RP (20 kohm) holds the CX bottom plate at VSS when the switch is off.
 The CF and CX of this table were the starting point only; the sizes in use come from the trim below.
 
-## Load and bias
+### Load and bias
 
 RD is res_high_po 2.85 x 1.0 um, about 257 ohm. With Gm = 1 / (w0 Ls) when matched (63 mS in DECT,
 50 mS in Bluetooth) and about 180 fF at RFOUT, the voltage gain from the input port is about 24 dB in
 DECT mode and 21 dB in Bluetooth mode, against limits of 15 and 10 dB. The gate bias resistor RB is
 20 kohm. The VCAS divider (10.4 and 34.7 kohm) sets VCAS = 0.77 VDD, 1.39 V at 1.8 V, and draws 40 uA.
 
-## Bench parts
+### Bench parts
 
 | Part | Value | Series resistance, DECT | Series resistance, Bluetooth |
 |---|---|---|---|
@@ -78,7 +135,7 @@ DECT mode and 21 dB in Bluetooth mode, against limits of 15 and 10 dB. The gate 
 
 Cin is about 19 times the DECT total of 530 fF.
 
-## Changes made in simulation
+### Changes made in simulation
 
 These changes were chosen from stepped ngspice runs through `signoff sim` on the extracted `lna_top`
 (capacitance only), with the sizes of the table typed into both parameter files.
@@ -95,9 +152,9 @@ These changes were chosen from stepped ngspice runs through `signoff sim` on the
 | VG 0.8468 V (DECT) and 0.7786 V (Bluetooth) | On the rc netlist of the new row gm_dect read -5.65 % and gm_bt -3.83 % at the VG that centred the schematic. A 10 mV step of VG moved the bench gm by 1.02 mS in DECT mode and 1.08 mS in Bluetooth mode, and the two VG values were interpolated from those steps. They read +0.01 % and -0.05 %. | `gm_dect` and `gm_bt` at tt on the rc netlist, at two VG values each |
 | CF 7.2 um (W = L) | The narrower, longer row added wiring capacitance on RFIN, and on the rc netlist the minima sat at 1862 MHz and 2322 MHz, both 21 fF of total capacitance too high. CF was cut by that amount (2.0 fF/um^2 and 0.15 fF/um of edge), and CX kept. The minima now sit at 1902 MHz (-21.8 dB) and 2394 MHz (-28.0 dB). | a 351-point .sp sweep from 1.8 to 2.5 GHz at tt on the rc netlist, in a scratch copy of `sparam_dect` and `sparam_bt` |
 
-`oroma trim` will make the last of these steps once it exists.
+`oroma trim` now makes the last of these steps on the extracted block.
 
-## Figures of the extracted block
+### Figures of the hand-sized block
 
 These figures come from `signoff run signoff/lna.toml` on commit 487865b (2026-12-24), on the
 extracted `lna_top` with wiring resistance and capacitance (rc), VG fixed at 0.8468 V (DECT) and
