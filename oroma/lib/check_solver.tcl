@@ -9,6 +9,8 @@ namespace eval checksolver {
     variable gm_hertz 100e6
     variable figures {gm zin_re resonance}
     variable modes {dect bt}
+    variable deck_names {cblock_out}
+    variable tables {}
 }
 
 # Give a finite number or fail with the name of the figure
@@ -19,39 +21,102 @@ proc checksolver::number {value what} {
     return [expr {double($value)}]
 }
 
-# Read a solve result and check the figures that the comparison needs
+# Load the nfet tables of the limits file's corners once
+proc checksolver::tables {} {
+    variable root
+    variable tables
+    if {[dict size $tables] == 0} {
+        set corners [limits::corners [file join $root signoff lna.limits.toml]]
+        set tables [solve::tables [file join $root tests cases gmid] $corners]
+    }
+    return $tables
+}
+
+# Give the values of a design that the schematic netlist, the bench network or the check's decks read
+proc checksolver::design_values {path design} {
+    variable root
+    variable deck_names
+    if {[catch {solve::schematic_overrides $design} values]} {
+        error "$path: the design gives no sizing for the schematic ($values)"
+    }
+
+    # Take the bench parts from the design too, or the deck keeps the committed ones
+    set read [concat [dict keys [noisesim::size_map]] [noisesim::bench_names] $deck_names]
+    foreach name [dict keys [params::read_spice [file join $root design lna_params.spice]]] {
+        if {$name in {vg_dect vg_bt} || $name ni $read || [dict exists $values $name]} {
+            continue
+        }
+        if {![dict exists $design $name]} {
+            error "$path: the design gives no $name for the schematic or the bench"
+        }
+        dict set values $name [dict get $design $name]
+    }
+    dict for {name value} $values {
+        number $value "$path: design $name"
+    }
+    return $values
+}
+
+# Check the figures of one mode's prediction that the comparison needs
+proc checksolver::prediction_figures {prediction path label} {
+    set figures [dict create]
+    foreach key {gm zin_re resonance centre vg} {
+        if {![dict exists $prediction $key]} {
+            error "$path: the $label prediction has no $key"
+        }
+        set value [number [dict get $prediction $key] "$path: $label $key"]
+        if {$key in {gm resonance centre} && $value <= 0} {
+            error "$path: $label $key is $value, not above zero"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# Read a solve result and check what the comparison needs of it
 proc checksolver::load_result {path} {
     variable modes
     set result [solve::read_result $path]
     set design [dict get $result design]
-    if {[catch {solve::schematic_overrides $design} overrides]} {
-        error "$path: the design gives no sizing for the schematic ($overrides)"
-    }
-    dict for {name value} $overrides {
-        number $value "$path: design $name"
-    }
+    set overrides [design_values $path $design]
 
+    # Check the result's own predictions, which hold the layout extras
     set predictions [dict create]
     foreach mode $modes {
         if {![dict exists $result predictions $mode]} {
             error "$path: no $mode predictions"
         }
-        set prediction [dict get $result predictions $mode]
-        foreach key {gm zin_re resonance centre vg} {
-            if {![dict exists $prediction $key]} {
-                error "$path: the $mode prediction has no $key"
-            }
-            set value [number [dict get $prediction $key] "$path: $mode $key"]
-            if {$key in {gm resonance centre} && $value <= 0} {
-                error "$path: $mode $key is $value, not above zero"
-            }
-            dict set predictions $mode $key $value
+        dict set predictions $mode [prediction_figures [dict get $result predictions $mode] $path $mode]
+    }
+    if {![dict exists $result kit]} {
+        error "$path: no kit figures, which the model needs to predict the schematic; run make solve"
+    }
+    set extras [dict create extra_gs 0.0 extra_cxb 0.0]
+    foreach name [dict keys $extras] {
+        if {[dict exists $design $name]} {
+            dict set extras $name [number [dict get $design $name] "$path: design $name"]
         }
     }
-    return [dict create design $design overrides $overrides predictions $predictions]
+    return [dict create path $path design $design overrides $overrides predictions $predictions \
+        kit [dict get $result kit] extras $extras]
 }
 
-# Give the overrides of one mode: the sizing, the predicted VG and the mode centre
+# Predict a loaded result on the schematic, with the layout extras at zero since the schematic has none
+proc checksolver::schematic_predictions {loaded} {
+    variable modes
+    set path [dict get $loaded path]
+    set bare [dict replace [dict get $loaded design] extra_gs 0.0 extra_cxb 0.0]
+    set predictions [dict create]
+    foreach mode $modes {
+        if {[catch {solve::predict $bare [tables] [dict get $loaded kit] $mode} prediction]} {
+            error "$path: the model cannot predict the schematic in $mode mode: $prediction"
+        }
+        dict set predictions $mode [prediction_figures $prediction $path "schematic $mode"]
+    }
+    return $predictions
+}
+
+# Give the overrides of one mode: the design's values, the predicted VG and the mode centre
 proc checksolver::mode_overrides {loaded mode} {
     set overrides [dict get $loaded overrides]
     dict set overrides vg_$mode [format %.6f [dict get $loaded predictions $mode vg]]
@@ -62,6 +127,7 @@ proc checksolver::mode_overrides {loaded mode} {
 # Write the parameter and netlist copies into the run folder and give the netlist to include
 proc checksolver::write_inputs {folder overrides} {
     variable root
+    variable deck_names
     set netlist $noisesim::netlist
     if {![file readable $netlist]} {
         error "schematic netlist missing: $netlist; run make netlists"
@@ -75,7 +141,7 @@ proc checksolver::write_inputs {folder overrides} {
 
     # Refuse a name that reaches neither the netlist nor the bench
     set map [noisesim::size_map]
-    set known [noisesim::bench_names]
+    set known [concat [noisesim::bench_names] $deck_names]
     dict for {name value} $normal {
         if {![dict exists $map $name] && $name ni $known} {
             error "override $name reaches neither the schematic netlist nor the bench network"
@@ -166,6 +232,9 @@ proc checksolver::impedance {path} {
             current [spice::column $raw i(vin)] {
         lassign $voltage v_re v_im
         lassign $current i_re i_im
+        foreach value [concat $frequency $voltage $current] {
+            number $value "$path: impedance point"
+        }
 
         # Take the current into PIN, which flows out of the source's positive node
         set i_re [expr {-$i_re}]
@@ -181,7 +250,7 @@ proc checksolver::impedance {path} {
     return $rows
 }
 
-# Read Re and Im of the impedance at the centre and the zero crossing of Im nearest the centre
+# Read Re and Im of the impedance at the centre and the rising zero crossing of Im nearest the centre
 proc checksolver::read_impedance {rows centre} {
     if {[llength $rows] < 2} {
         error "[llength $rows] impedance points, a sweep needs two or more"
@@ -205,6 +274,7 @@ proc checksolver::read_impedance {rows centre} {
 
     # Interpolate Re and Im at the centre
     set crossings {}
+    set falling 0
     for {set index 0} {$index < [llength $rows] - 1} {incr index} {
         lassign [lindex $rows $index] f0 re0 im0
         lassign [lindex $rows $index+1] f1 re1 im1
@@ -213,12 +283,19 @@ proc checksolver::read_impedance {rows centre} {
             set zin_re [expr {$re0 + $share * ($re1 - $re0)}]
             set zin_im [expr {$im0 + $share * ($im1 - $im0)}]
         }
-        if {($im0 < 0) != ($im1 < 0)} {
+        if {$im0 < 0 && $im1 >= 0} {
             lappend crossings [expr {$f0 + ($f1 - $f0) * $im0 / ($im0 - $im1)}]
+        } elseif {$im0 >= 0 && $im1 < 0} {
+            incr falling
         }
     }
 
-    # Take the crossing nearest the centre
+    # Take the rising crossing nearest the centre. A falling one is a parallel resonance, which
+    # the solver's bisection does not find
+    if {[llength $crossings] == 0 && $falling > 0} {
+        error [format "Im(Zin) crosses zero only falling between %.6g and %.6g Hz, with no series resonance" \
+            $first $last]
+    }
     if {[llength $crossings] == 0} {
         error [format "Im(Zin) does not cross zero between %.6g and %.6g Hz" $first $last]
     }
@@ -237,9 +314,13 @@ proc checksolver::read_gm {path} {
     if {![dict get $raw complex] || [llength [dict get $raw points]] != 1} {
         error "$path: one complex AC point expected"
     }
-    lassign [lindex [spice::column $raw i(vshort)] 0] i_re i_im
-    lassign [lindex [spice::column $raw v(rfin)] 0] gate_re gate_im
-    lassign [lindex [spice::column $raw v(rfsrc)] 0] source_re source_im
+    set point {}
+    foreach name {i(vshort) v(rfin) v(rfsrc)} {
+        foreach value [lindex [spice::column $raw $name] 0] {
+            lappend point [number $value "$path: $name"]
+        }
+    }
+    lassign $point i_re i_im gate_re gate_im source_re source_im
     set drive [expr {hypot($gate_re - $source_re, $gate_im - $source_im)}]
     if {$drive == 0} {
         error "$path: no gate-source voltage"
@@ -350,6 +431,12 @@ proc checksolver::main {options command} {
     set path [dict get $options result]
     set work [dict get $options work]
     set loaded [load_result $path]
+
+    # Compare the schematic with the model of the schematic, and apply that model's VG
+    puts [format "check-solver: predicting the schematic without the extras, %.1f fF gate-source and %.1f fF at CX" \
+        [expr {[dict get $loaded extras extra_gs] * 1e15}] [expr {[dict get $loaded extras extra_cxb] * 1e15}]]
+    dict set loaded predictions [schematic_predictions $loaded]
+
     set corners [limits::corners [file join $root signoff lna.limits.toml]]
     set position [lsearch -exact -index 1 $corners tt]
     if {$position < 0} {

@@ -94,11 +94,14 @@ and requires both files to match byte for byte.
 
 `make check-solver` puts the sizing of `build/oroma/solve/lna.tcl` on the schematic at tt and compares
 the solver's untrimmed predictions with ngspice. It runs `tclsh oroma/oroma.tcl check-solver`, and you can
-give it another result with `--result FILE` and another run folder with `--work DIR`. In each mode the
-schematic gets the sizes, the bench parts and the VG that the solver predicts for the gm target. An .ac
-sweep from 0.8 to 1.25 times the mode centre, driven at PIN without the 50 ohm source, gives Re(Zin) at
-the centre and the frequency where Im(Zin) crosses zero. The gm is the bench gm of `benches/gm_dect.sp`
-and `benches/gm_bt.sp` at 100 MHz.
+give it another result with `--result FILE` and another run folder with `--work DIR`. The schematic has
+none of the capacitance that the extracted layout adds, so the check predicts the result's design again
+with `extra_gs` and `extra_cxb` at zero and compares that with ngspice, while the predictions in the
+result keep the extras for the layout. In each mode the schematic gets the sizes and bench parts of the
+result's design and the VG that the solver predicts for the gm target. An .ac sweep from 0.8 to 1.25 times
+the mode centre, driven at PIN without the 50 ohm source, gives Re(Zin) at the centre and the frequency
+nearest the centre where Im(Zin) rises through zero, the series resonance that the solver finds. The gm
+is the bench gm of `benches/gm_dect.sp` and `benches/gm_bt.sp` at 100 MHz.
 
 The command prints every prediction that lies more than 15 % from ngspice, the largest difference
 first, then a table of all six figures, and writes both to `build/oroma/check_solver/misses.tcl`. A miss
