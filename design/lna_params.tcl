@@ -4,31 +4,31 @@
 # Input device and replica (lna_core)
 set n_units 3
 set unit_nf 16
-set m0_wf 2.5
+set m0_wf 2.25
 set m0_l 0.15
 set m0_nf 48
-set m0_w 120
+set m0_w 108
 set ma_nf 16
-set ma_w 40
+set ma_w 36
 
 # Cascodes
 set m1_l 0.15
-set m1_nf 30
-set m1_w 135
-set mac_nf 10
-set mac_w 45
+set m1_nf 24
+set m1_w 108
+set mac_nf 8
+set mac_w 36
 
 # Load and gate bias resistors (res_high_po)
 set rd_w 2.85
-set rd_l 0.9
+set rd_l 0.8
 set rb_w 0.35
 set rb_l 19
 
 # Band switch
-set cf_w 5.93
-set cf_l 5.93
-set cx_w 12.15
-set cx_l 12.15
+set cf_w 6.26
+set cf_l 6.26
+set cx_w 12.04
+set cx_l 12.04
 set msw_l 0.15
 set msw_nf 32
 set msw_w 96
@@ -37,8 +37,8 @@ set rp_l 19
 
 # Cascode bias divider and bypass capacitors (lna_top)
 set rcas_w 0.35
-set rcas_top_l 9.43
-set rcas_bot_l 33.86
+set rcas_top_l 8.08
+set rcas_bot_l 35.21
 set cbyp_w 20
 set cbyp_l 20
 set ccas_n 1

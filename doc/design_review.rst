@@ -9,7 +9,10 @@ reviewer who had no part in them, with the requirements and the plan. Rows 26 to
 moving the sign-off to the extraction with wiring resistance. Rows 30 to 40 come from a review of
 ``oroma solve`` by a reviewer who had no part in it, with the requirements, the plan and the code, and
 rows 41 to 45 were found while building the solver. Rows 46 to 51 were found while building
-``oroma trim`` and ``oroma emit`` and signing off the emitted design. A row whose part is not built
+``oroma trim`` and ``oroma emit`` and signing off the emitted design, and row 52 when the solve was run
+again on the fit to the emitted layout. Rows 53 to 61 come from a review of ``oroma emit``, ``oroma trim``
+and ``oroma check-solver`` by a reviewer who had no part in them, with the requirements, the plan and
+the code; its cases are in ``oroma/tests/trim_review.test``. A row whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -397,3 +400,82 @@ yet says so and names the build step that will cover it, and its item stands in 
      - ``solve::device`` takes gm and gds from their own per-micron columns, and the DC point settles
        only when the bench gm holds its target.
      - ``oroma/tests/solve.test``: ``bench-gm``.
+   * - 52
+     - The solve inputs held the extras fitted to the hand-sized layout (40 fF at the CX bottom plate),
+       while the trim of the emitted layout fitted 53 fF. A solve on the emitted layout's own fit picks
+       another design (M0 of 108 um in fingers of 2.25 um instead of 120 um in fingers of 2.5 um), so
+       the committed sizes were not what the solver gives for the layout they draw.
+     - moderate
+     - Two more rounds of solve, trim and layout. The third solve gave the second's sizes but for CX
+       (12.04 against 12.06 um), its layout needed no trim step, and the extras fitted to it (68.74 and
+       50.33 fF) lie within 0.1 fF of the solve inputs (``doc/first_sizing.md``, History).
+     - ``oroma/tests/emit.test``: ``regenerate``, and ``centre-inside``, which emits the committed trim
+       result on a fresh solve of the committed inputs and so holds its CRC-32 and its minima.
+   * - 53
+     - Emit put a trim made for the n = 9 design onto a solve of n = 4, and took a trim whose DECT minimum
+       lay 5 % from the solve's centre, without a word (``emit-trim-other-design``,
+       ``emit-trim-other-centres``).
+     - serious
+     - ``oroma trim`` writes the CRC-32 of the solve result's sizes, as emit writes them, into the trim
+       result. Emit fails when it differs from the solve's, or when a recorded minimum lies more than
+       0.3 % from the solve's centre.
+     - ``oroma/tests/trim_review.test``: both cases. ``oroma/tests/emit.test``: ``other-solve``,
+       ``centre-inside`` and ``centre-past``.
+   * - 54
+     - check-solver held predictions that include the layout extras against a schematic without them,
+       which moved its differences by 6 to 22 points; the Bluetooth Re(Zin) read -12.7 % against the
+       15 % bar (``check-extras``).
+     - moderate
+     - check-solver predicts the result's design again with ``extra_gs`` and ``extra_cxb`` at zero and
+       compares that, and applies that prediction's VG. The result's own predictions keep the extras.
+     - ``oroma/tests/trim_review.test``: ``check-extras``. ``oroma/tests/check_solver.test``:
+       ``result-bare-model``.
+   * - 55
+     - A trim that fails left the parameter files at its last trial CF and CX (``trim-failed-keeps-params``).
+     - moderate
+     - ``trim::main`` keeps the text of both parameter files and writes it back when the trim fails.
+     - ``oroma/tests/trim_review.test``: ``trim-failed-keeps-params``.
+   * - 56
+     - The check-solver deck took the bench parts (Q of the inductors, RD width) from the committed
+       parameter file rather than from the result it checks (``check-bench-parts``).
+     - moderate
+     - The deck takes every value of the result's design that the netlist, the bench network or the gm
+       deck reads.
+     - ``oroma/tests/trim_review.test``: ``check-bench-parts``. ``oroma/tests/check_solver.test``:
+       ``result-no-bench-part``.
+   * - 57
+     - check-solver took the zero crossing of Im(Zin) nearest the centre even when it fell, a parallel
+       resonance, where the solver finds the rising one (``check-rising-crossing``).
+     - moderate
+     - Only rising crossings count, and a sweep with only falling ones fails.
+     - ``oroma/tests/trim_review.test``: ``check-rising-crossing``. ``oroma/tests/check_solver.test``:
+       ``reading-nearest`` and ``reading-falling-only``.
+   * - 58
+     - Emit wrote ``inf`` for an infinite CF side or RD length, a CF side below zero, and the last of two
+       values of a name set twice in the trim result (``emit-trim-infinite``, ``emit-solve-infinite``,
+       ``emit-trim-negative``, ``emit-trim-twice``).
+     - moderate
+     - The trim result and the solve sizes must be finite numbers, the trim's capacitors, gate bias and
+       minima above zero, and every name set once.
+     - ``oroma/tests/trim_review.test``: the four cases. ``oroma/tests/emit.test``: ``trim-twice`` and
+       ``trim-negative``.
+   * - 59
+     - Three errors did not name what failed: a garbled size in the solve result, a gm that does not
+       move with VG, and a NaN in the gm raw file (``emit-solve-garbled-name``, ``gate-bias-flat``,
+       ``check-raw-nan-gm``).
+     - minor
+     - The messages name the size, the two VG values with their gm error, and the raw file.
+     - ``oroma/tests/trim_review.test``: the three cases.
+   * - 60
+     - The parabola through the least S11 sample and its neighbours assumed even steps, so the vertex of
+       samples at 1, 2, 4 and 5 came out at 1.73 instead of 2.3 (``minimum-uneven``). The benches sweep
+       in even steps.
+     - minor
+     - ``trim::s11_minimum`` takes the vertex of the parabola through the three points as they lie.
+     - ``oroma/tests/trim_review.test``: ``minimum-uneven`` and ``minimum-known``.
+   * - 61
+     - Nearly parallel slopes of the two resonances passed the test for a zero determinant and gave a
+       CF step of -1.3e14 fF (``centre-ill-conditioned``).
+     - minor
+     - The trim and the fit of the extras fail when the determinant is below 1e-6 of its terms.
+     - ``oroma/tests/trim_review.test``: ``centre-ill-conditioned``.

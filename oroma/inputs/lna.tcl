@@ -62,6 +62,9 @@ set cf_allowance 40e-15
 
 # Capacitance that the extracted layout adds beyond the model of the devices, across the gate
 # and at the CX bottom plate. trim::fit_extras took these from the S11 minima of the extracted
-# layout of commit 3ecaef6 at tt (1902.9 and 2393.2 MHz, s11min benches through signoff sim).
-set extra_gs 67.6e-15
-set extra_cxb 40.0e-15
+# layout at tt (1897.6 and 2399.5 MHz, s11min benches through signoff sim) of the sizes that a
+# solve on the fit to commit ecd4361's layout (67.51 and 53.33 fF) gave. This solve gives the same
+# sizes but for CX of 12.04 instead of 12.06 um, and the trim of its layout fits 68.74 and 50.33 fF
+# (design/lna_trim.tcl), so the loop has settled (doc/first_sizing.md, History).
+set extra_gs 68.75e-15
+set extra_cxb 50.28e-15

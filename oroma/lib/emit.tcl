@@ -13,7 +13,11 @@ namespace eval emit {
         "Off-block parts, benches only" {ls lg cin q_ind q_cap cload cblock_out}
         "Gate bias that stands in for the servo until lna_servo exists" {vg_dect vg_bt}
     }
-    variable trim_keys {cf_side cx_side vg_dect vg_bt}
+    variable design_names {n_units unit_nf m0_wf m0_l m0_nf m0_w ma_nf ma_w m1_l m1_nf m1_w mac_nf mac_w
+        rd_w rd_l rb_w rb_l msw_l msw_nf msw_w rp_w rp_l rcas_w rcas_top_l rcas_bot_l
+        cbyp_w cbyp_l ccas_n cvg_n cdd_n gm_dect gm_bt f_dect f_bt ls lg cin q_ind q_cap cload cblock_out}
+    variable trim_keys {cf_side cx_side vg_dect vg_bt f_min_dect f_min_bt solve_crc32}
+    variable centre_tolerance 0.003
 }
 
 # Read a trim result, a Tcl file of set lines written by oroma trim
@@ -36,8 +40,14 @@ proc emit::read_trim {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp {^set\s+([a-z_]+)\s+(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^set\s+([a-z0-9_]+)\s+(\S+)$} $line -> name value] || ![string is double -strict $value]} {
             error "$path:$lineno: unparsed line: $line"
+        }
+        if {$value != $value || abs($value) == Inf} {
+            error "$path:$lineno: $name is not a finite number: $value"
+        }
+        if {[dict exists $values $name]} {
+            error "$path:$lineno: $name is set twice"
         }
         dict set values $name $value
     }
@@ -46,20 +56,59 @@ proc emit::read_trim {path} {
             error "$path: no $key (truncated?)"
         }
     }
+    foreach key {cf_side cx_side vg_dect vg_bt f_min_dect f_min_bt} {
+        if {[dict get $values $key] <= 0} {
+            error "$path: $key is [dict get $values $key], not above zero"
+        }
+    }
     return $values
+}
+
+# Give the CRC-32 of a solve result's sizes, written as emit writes them, to tie a trim to its solve
+proc emit::sizes_crc32 {result} {
+    variable design_names
+    set design [dict get $result design]
+    set text {}
+    foreach name $design_names {
+        if {![dict exists $design $name]} {
+            error "the solve result has no $name"
+        }
+        append text "$name [plain [dict get $design $name]]\n"
+    }
+    return [zlib crc32 $text]
+}
+
+# Check that a trim result was made from this solve result and centres its modes
+proc emit::check_trim {result trim} {
+    variable centre_tolerance
+    if {[dict get $trim solve_crc32] != [sizes_crc32 $result]} {
+        error "the trim result was made from another solve result: its sizes' CRC-32 is [dict get $trim solve_crc32],\
+            this solve's is [sizes_crc32 $result]; run make trim"
+    }
+    foreach mode {dect bt} {
+        set centre [dict get $result design f_$mode]
+        set minimum [dict get $trim f_min_$mode]
+        if {abs($minimum / $centre - 1) > $centre_tolerance} {
+            error [format "the trim result puts the %s minimum at %.1f MHz, %.2f %% from the solve's centre of %.1f MHz" \
+                $mode [expr {$minimum / 1e6}] [expr {100 * ($minimum / $centre - 1)}] [expr {$centre / 1e6}]]
+        }
+    }
 }
 
 # Gather every parameter of the design from the solve result and the trim
 proc emit::values {result trim} {
+    variable design_names
     set design [dict get $result design]
     set values [dict create]
-    foreach name {n_units unit_nf m0_wf m0_l m0_nf m0_w ma_nf ma_w m1_l m1_nf m1_w mac_nf mac_w
-            rd_w rd_l rb_w rb_l msw_l msw_nf msw_w rp_w rp_l rcas_w rcas_top_l rcas_bot_l
-            cbyp_w cbyp_l ccas_n cvg_n cdd_n gm_dect gm_bt f_dect f_bt ls lg cin q_ind q_cap cload cblock_out} {
+    foreach name $design_names {
         if {![dict exists $design $name]} {
             error "the solve result has no $name"
         }
-        dict set values $name [dict get $design $name]
+        set value [dict get $design $name]
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "the solve result gives $name as '$value', not a finite number"
+        }
+        dict set values $name $value
     }
 
     # Take the capacitors and the stand-in gate bias from the trim where there is one
@@ -160,6 +209,9 @@ proc emit::write {values folder command} {
 proc emit::main {options command} {
     set result [solve::read_result [dict get $options result]]
     set trim [expr {[dict get $options trim] eq "none" ? "" : [read_trim [dict get $options trim]]}]
+    if {$trim ne ""} {
+        check_trim $result $trim
+    }
     set values [values $result $trim]
     set problems [params::check_units $values]
     if {[llength $problems] > 0} {

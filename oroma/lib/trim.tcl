@@ -59,9 +59,15 @@ proc trim::s11_minimum {frequencies values} {
     }
     lassign [lrange $frequencies $best-1 $best+1] f0 f1 f2
     lassign [lrange $values $best-1 $best+1] y0 y1 y2
-    set curvature [expr {$y0 - 2 * $y1 + $y2}]
-    set shift [expr {$curvature > 0 ? 0.5 * ($y0 - $y2) / $curvature : 0.0}]
-    return [list [expr {$f1 + $shift * ($f2 - $f1)}] $y1]
+
+    # Take the vertex of the parabola through the three points, which need not be evenly spaced
+    set low [expr {($f1 - $f0) * ($y1 - $y2)}]
+    set high [expr {($f1 - $f2) * ($y1 - $y0)}]
+    set denominator [expr {$low - $high}]
+    if {$denominator == 0} {
+        return [list $f1 $y1]
+    }
+    return [list [expr {$f1 - 0.5 * (($f1 - $f0) * $low - ($f1 - $f2) * $high) / $denominator}] $y1]
 }
 
 # Measure the S11 minimum of both modes on the schematic at tt for a design and a gate bias
@@ -133,8 +139,8 @@ proc trim::centre {design kit slopes targets measure limit tolerance} {
         set c [dict get $slopes bt cf]
         set d [dict get $slopes bt cx]
         set determinant [expr {$a * $d - $b * $c}]
-        if {$determinant == 0} {
-            error "the model's resonances do not move apart with CF and CX"
+        if {abs($determinant) <= 1e-6 * (abs($a * $d) + abs($b * $c))} {
+            error "the model's resonances do not move apart with CF and CX: the slopes are $slopes"
         }
         set miss_dect [expr {[dict get $targets dect] - [dict get $minima dect]}]
         set miss_bt [expr {[dict get $targets bt] - [dict get $minima bt]}]
@@ -202,7 +208,7 @@ proc trim::fit_extras {design tables kit minima} {
         set c [expr {($c - $bt) / $step}]
         set d [expr {($d - $bt) / $step}]
         set determinant [expr {$a * $d - $b * $c}]
-        if {$determinant == 0} {
+        if {abs($determinant) <= 1e-6 * (abs($a * $d) + abs($b * $c))} {
             error "the extras do not move the two resonances apart"
         }
         set gs [expr {$gs + ($d * $miss_dect - $b * $miss_bt) / $determinant}]
@@ -313,7 +319,8 @@ proc trim::gate_bias {result state limit} {
             } else {
                 lassign $previous old_vg old_error
                 if {$error == $old_error} {
-                    error "the $mode gm does not move with VG"
+                    error [format "the %s gm does not move with VG: %.4f V and %.4f V both give %+.2f %%" \
+                        $mode $old_vg $vg $error]
                 }
                 set next [expr {$vg - $error * ($vg - $old_vg) / ($error - $old_error)}]
             }
@@ -326,15 +333,41 @@ proc trim::gate_bias {result state limit} {
 
 # Trim the gate bias and the match on the extracted block, starting from a solve result
 proc trim::main {options command} {
-    variable extracted_tolerance
-    set result [solve::read_result [dict get $options result]]
-    set design [dict get $result design]
-    set kit [dict get $result kit]
-    set tables [solve::tables tests/cases/gmid [limits::corners signoff/lna.limits.toml]]
+    variable root
     set limit [dict get $options limit]
     if {![string is integer -strict $limit] || $limit < 1} {
         error "the step limit must be a whole number of one or more, not '$limit'"
     }
+    set result [solve::read_result [dict get $options result]]
+
+    # Keep the parameter files, which every step rewrites, to put back if the trim fails
+    set kept [dict create]
+    foreach name {lna_params.tcl lna_params.spice} {
+        set path [file join $root design $name]
+        if {[file readable $path]} {
+            set channel [open $path r]
+            dict set kept $path [read $channel]
+            close $channel
+        }
+    }
+    try {
+        return [run $result $limit [dict get $options out] $command]
+    } on error {message details} {
+        dict for {path text} $kept {
+            set channel [open $path w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        return -options $details "$message (the parameter files are put back as they were)"
+    }
+}
+
+# Trim a solve result and write the trim result
+proc trim::run {result limit path command} {
+    variable extracted_tolerance
+    set design [dict get $result design]
+    set kit [dict get $result kit]
+    set tables [solve::tables tests/cases/gmid [limits::corners signoff/lna.limits.toml]]
 
     # Start from the solver's capacitors and gate bias
     set state [dict create cf_side [dict get $design cf_side] cx_side [dict get $design cx_side] \
@@ -353,17 +386,20 @@ proc trim::main {options command} {
     set fitted [dict merge $design [dict create cf_side [dict get $state cf_side] cx_side [dict get $state cx_side]]]
     set extras [fit_extras $fitted $tables $kit [dict get $last minima]]
 
-    # Write the trim result
-    set path [dict get $options out]
+    # Write the trim result, tied to the sizes of the solve it started from
+    set steps [dict get $trimmed steps]
     set lines [list "# generated by oroma trim (oroma/lib/trim.tcl): $command" \
-        [format "# S11 minima of the extracted lna_top at tt after %d steps: %.1f MHz (DECT) and %.1f MHz (Bluetooth)" \
-            [dict get $trimmed steps] [expr {[dict get $last minima dect] / 1e6}] [expr {[dict get $last minima bt] / 1e6}]]]
+        [format "# S11 minima of the extracted lna_top at tt after %d %s of CF and CX: %.1f MHz (DECT) and %.1f MHz (Bluetooth)" \
+            $steps [expr {$steps == 1 ? "step" : "steps"}] \
+            [expr {[dict get $last minima dect] / 1e6}] [expr {[dict get $last minima bt] / 1e6}]]]
     foreach name {cf_side cx_side vg_dect vg_bt} {
         lappend lines "set $name [dict get $state $name]"
     }
-    lappend lines "set steps [dict get $trimmed steps]" \
+    lappend lines "set steps $steps" \
         [format "set f_min_dect %.6g" [dict get $last minima dect]] [format "set f_min_bt %.6g" [dict get $last minima bt]] \
-        [format "set extra_gs %.4g" [dict get $extras extra_gs]] [format "set extra_cxb %.4g" [dict get $extras extra_cxb]]
+        [format "set extra_gs %.4g" [dict get $extras extra_gs]] [format "set extra_cxb %.4g" [dict get $extras extra_cxb]] \
+        "# CRC-32 of the sizes of the solve result that the trim started from, as emit writes them" \
+        "set solve_crc32 [emit::sizes_crc32 $result]"
     set channel [open $path.part w]
     puts $channel [join $lines \n]
     close $channel

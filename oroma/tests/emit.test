@@ -91,4 +91,49 @@ test regenerate {emit regenerates the committed parameter files byte for byte fr
     }
 } -result {1 1}
 
+# Trim results tied to their solve
+
+# Write a copy of the committed trim result with one value replaced
+proc trim_copy {name key value} {
+    set text [slurp design/lna_trim.tcl]
+    regsub -line "^set $key .*\$" $text "set $key $value" text
+    set path [file join $::work $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Emit a fresh solve with a trim result into a folder of its own
+proc emit_fresh {name trim} {
+    emit::main [dict create result [file join $::work lna.tcl] trim $trim out [file join $::work $name]] test
+}
+
+test centre-inside {a trim whose DECT minimum sits 0.29 % above the centre emits} -body {
+    set centre [dict get [solve::read_result [file join $work lna.tcl]] design f_dect]
+    emit_fresh centre_inside [trim_copy centre_inside f_min_dect [expr {1.0029 * $centre}]]
+    file exists [file join $work centre_inside lna_params.tcl]
+} -result 1
+
+test centre-past {a trim whose Bluetooth minimum sits 0.31 % below the centre fails} -body {
+    set centre [dict get [solve::read_result [file join $work lna.tcl]] design f_bt]
+    emit_fresh centre_past [trim_copy centre_past f_min_bt [expr {0.9969 * $centre}]]
+} -returnCodes error -match glob -result {the trim result puts the bt minimum at *, -0.31 % from the solve's centre*}
+
+test other-solve {a trim made from other sizes fails} -body {
+    emit_fresh other_solve [trim_copy other_solve solve_crc32 12345]
+} -returnCodes error -match glob -result {the trim result was made from another solve result*run make trim}
+
+test trim-twice {a trim result that sets a value twice fails} -body {
+    set path [trim_copy twice cf_side 6.0]
+    set channel [open $path a]
+    puts $channel "set cf_side 6.5"
+    close $channel
+    emit::read_trim $path
+} -returnCodes error -match glob -result {*cf_side is set twice}
+
+test trim-negative {a trim result with CF below zero fails} -body {
+    emit::read_trim [trim_copy negative cf_side -6.0]
+} -returnCodes error -match glob -result {*cf_side is -6.0, not above zero}
+
 cleanupTests

@@ -218,10 +218,10 @@ test override-m0-width {an M0 width override recomputes its diffusion in the noi
         regexp "\\s$key=(\\S+)" $m0 -> value
         lappend found $value
     }
-    # MA keeps its 8 drains of 2.5 x 0.33
+    # MA keeps its 8 drains of 2.25 x 0.33
     regexp {\sad=(\S+)} $ma -> value
     lappend found $value
-} -result {96 15.84 29.76 111.84 221.76 6.6}
+} -result {96 15.84 29.76 111.84 221.76 5.94}
 
 test override-switch-fingers {an MSW finger override recomputes its diffusion and a CF override leaves it} -body {
     set folder [makeDirectory override_switch]

@@ -160,7 +160,7 @@ test stale-netlist {a netlist size that differs from the parameter file fails} -
     set folder [makeDirectory stale]
     noisesim::write_netlist $noisesim::netlist [file join $folder lna_top.spice] \
         [dict replace $values cf_w 6.0] {}
-} -returnCodes error -match glob -result {*XCF W=5.93, but cf_w is 6.0*run make netlists}
+} -returnCodes error -match glob -result {*XCF W=6.26, but cf_w is 6.0*run make netlists}
 
 # Raw file reader
 

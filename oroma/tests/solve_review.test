@@ -52,7 +52,7 @@ test corner-restated {a design already taken to tt and then asked for ss carries
     set at_ss [solve::at_corner $at_tt $kit ss]
     set hand [solve::poly_ohms $kit ss [dict get $design rd_w] [dict get $design rd_l]]
     list [dict get $at_ss corner] [format %.1f [dict get $at_ss rd_ohms]] [format %.1f $hand]
-} -result {ss 282.1 282.1}
+} -result {ss 268.8 268.8}
 
 test sized-vout-ngspice {the ss DECT output voltage the solver uses for its own sizing agrees with ngspice within 30 mV} -body {
     set result [solve::margins $sized $tables $kit ss dect [dict get $kit vdd ss] [dict get $limits p1db_dect]]

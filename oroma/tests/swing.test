@@ -175,7 +175,7 @@ test parameters-override {an override replaces the value on its own .param line 
     set lines [split [read $channel] \n]
     close $channel
     list [lsearch -all -inline -regexp $lines {^\.param (vg_bt|vg_dect|ls|lg) }] [string range [lindex $lines 0] 0 31]
-} -result {{{.param ls = 1.4n} {.param lg = 11.9905n} {.param vg_dect = 0.8274} {.param vg_bt = 0.79}} {* written by oroma/lib/swing.tcl}}
+} -result {{{.param ls = 1.4n} {.param lg = 12.1778n} {.param vg_dect = 0.8346} {.param vg_bt = 0.79}} {* written by oroma/lib/swing.tcl}}
 
 test deck-bluetooth {the Bluetooth deck takes the Bluetooth centre, gate bias and mode level} -body {
     lassign [swing::deck [makeDirectory deck_bt] [corner tt] bt -20 {}] deck tone_hz stop

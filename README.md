@@ -81,14 +81,20 @@ and CX until the S11 minimum of each mode lies within 0.3 % of its centre, by th
 solver's model. Every step writes the parameter files, builds the netlists and layout, checks LVS, and
 reads the benches `s11min_dect`, `s11min_bt`, `gm_dect` and `gm_bt` of `signoff/trim.toml` through
 `signoff sim` at tt. A trim that does not converge within its step limit (`--limit`, 6 by default), or
-that needs a CF below zero or a capacitor the layout can't draw, fails with the figures it reached. It
-writes `design/lna_trim.tcl`, with the capacitance that the extraction adds beyond the model, fitted to
-the last minima, for the next solve's `extra_gs` and `extra_cxb`. A trim takes a few minutes.
+that needs a CF below zero or a capacitor the layout can't draw, fails with the figures it reached and
+puts the parameter files back as they were. It writes `design/lna_trim.tcl`, with the capacitance that
+the extraction adds beyond the model, fitted to the last minima, for the next solve's `extra_gs` and
+`extra_cxb`, and the CRC-32 of the solve's sizes that it started from. A trim takes a few minutes.
+
+When the fitted capacitance differs from the solve inputs, copy it into `oroma/inputs/lna.tcl` and run
+`make solve` and `make trim` again, until the trim needs no step and the fit matches the inputs. The
+rounds that led to the committed design are in `doc/first_sizing.md`.
 
 `make params` writes `design/lna_params.tcl` and `design/lna_params.spice` from the solve result and
-`design/lna_trim.tcl` with `tclsh oroma/oroma.tcl emit`. The committed files are exactly what it writes:
-`oroma/tests/emit.test` runs the solver on the committed inputs, emits with the committed trim result
-and requires both files to match byte for byte.
+`design/lna_trim.tcl` with `tclsh oroma/oroma.tcl emit`. It fails on a trim result made from other sizes
+or one whose minima lie more than 0.3 % from the solve's centres. The committed files are exactly what it
+writes: `oroma/tests/emit.test` runs the solver on the committed inputs, emits with the committed trim
+result and requires both files to match byte for byte.
 
 ## Solver check
 

@@ -9,58 +9,64 @@ the sized block and its sign-off figures, and keeps the hand sizing that came be
 
 | Part | Size |
 |---|---|
-| M0 | 3 units of 16 fingers of 2.5 um, 120 um at L = 0.15 um |
-| MA | one unit, 40 um |
-| M1 and MAC | 30 and 10 fingers of 4.5 um |
-| RD | res_high_po 2.85 by 0.9 um |
-| VCAS | 0.77 VDD from the divider |
+| M0 | 3 units of 16 fingers of 2.25 um, 108 um at L = 0.15 um |
+| MA | one unit, 36 um |
+| M1 and MAC | 24 and 8 fingers of 4.5 um |
+| RD | res_high_po 2.85 by 0.8 um |
+| VCAS | 0.80 VDD from the divider |
 | MSW | 32 fingers of 3 um, 96 um |
-| CF and CX | MiM squares of 5.93 and 12.15 um |
-| gm_dect and gm_bt | 19.77 and 12.39 mS |
-| Ls, Lg and Cin | 1.332 nH, 11.99 nH (n = 9) and 11 pF |
-| VG stand-in | 0.8274 V (DECT) and 0.7656 V (Bluetooth) |
+| CF and CX | MiM squares of 6.26 and 12.04 um |
+| gm_dect and gm_bt | 19.16 and 12.01 mS |
+| Ls, Lg and Cin | 1.353 nH, 12.18 nH (n = 9) and 11 pF |
+| VG stand-in | 0.8346 V (DECT) and 0.7706 V (Bluetooth) |
 
-The solver took n = 9 and this M0 because the extracted layout adds about 68 fF across the gate and
-40 to 53 fF at the CX bottom plate beyond its model (the solve inputs and the fit in
-`design/lna_trim.tcl`), which leaves no CF for a larger n or a wider M0. It predicts nf_dect = 4.03 dB at ss, 85 C and 1.62 V with gm held, without
-the wiring resistance of the layout (`doc/n_study.md`).
+The solver took n = 9 and this M0 because the extracted layout adds about 69 fF across the gate and
+50 fF at the CX bottom plate beyond its model (`extra_gs` and `extra_cxb` of the solve inputs, fitted
+again in `design/lna_trim.tcl`), which leaves no CF for a larger n or a wider M0. It predicts
+nf_dect = 4.08 dB at ss, 85 C and 1.62 V with gm held, without the wiring resistance of the layout
+(`doc/n_study.md`).
 
-`oroma trim` set VG for gm within 0.04 % at tt on the extracted block and moved CF and CX once, which
-put the S11 minima at 1899.6 MHz and 2399.4 MHz.
+`oroma trim` set VG for gm within 0.07 % at tt on the extracted block. The solver's own CF and CX put
+the extracted S11 minima at 1899.2 MHz and 2399.7 MHz, inside the trim's 0.3 %, so the trim moved
+neither. The History section below gives the rounds of solve, trim and layout that led here.
 
 ## Figures of the extracted block
 
-These figures come from `signoff run signoff/lna.toml` on 2026-12-24, on the emitted design files
-that commit the design of this page (rc extraction, VG fixed at the trimmed values).
+These figures come from `make design` (`signoff run signoff/lna.toml`) on 2026-12-24, on the work
+tree that this page's commit holds (rc extraction, VG fixed at the trimmed values).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| s11_dect (dB) | -21.78 | -15.73 | -12.68 | at most -10 |
-| s11_bt (dB) | -27.62 | -18.77 | -16.20 | at most -10 |
-| gain_dect (dB) | 19.38 | 18.24 | 19.81 | at least 15 |
-| gain_bt (dB) | 17.45 | 16.43 | 18.32 | at least 10 |
-| nf_dect (dB) | 3.36 | 4.72 | 2.31 | at most 4 |
-| nf_bt (dB) | 3.49 | 4.62 | 2.49 | at most 5 |
-| iip3_dect (dBm) | -2.33 | -2.82 | -3.60 | at least -10 |
-| iip3_bt (dBm) | -2.36 | -3.50 | -5.50 | at least -10 |
-| idd_dect at 1.8 V (mA) | 2.56 | 2.27 | 2.90 | at most 5 |
-| idd_bt at 1.8 V (mA) | 1.28 | 1.19 | 1.35 | at most 2 |
-| gm_dect (%) | -0.05 | -20.97 | +32.11 | within 5 |
-| gm_bt (%) | -0.03 | -20.23 | +31.86 | within 5 |
-| p1db_dect (dBm, stretch) | -12.48 | -12.86 | -12.88 | at least -20 |
-| p1db_bt (dBm, stretch) | -9.32 | -9.53 | -10.40 | at least -20 |
+| s11_dect (dB) | -20.92 | -15.40 | -12.17 | at most -10 |
+| s11_bt (dB) | -27.00 | -18.08 | -15.37 | at most -10 |
+| gain_dect (dB) | 19.12 | 18.01 | 19.46 | at least 15 |
+| gain_bt (dB) | 17.41 | 16.44 | 18.17 | at least 10 |
+| nf_dect (dB) | 3.39 | 4.77 | 2.33 | at most 4 |
+| nf_bt (dB) | 3.50 | 4.64 | 2.49 | at most 5 |
+| iip3_dect (dBm) | -2.21 | -2.60 | -3.27 | at least -10 |
+| iip3_bt (dBm) | -1.88 | -2.23 | -5.38 | at least -10 |
+| idd_dect at 1.8 V (mA) | 2.56 | 2.24 | 2.95 | at most 5 |
+| idd_bt at 1.8 V (mA) | 1.27 | 1.16 | 1.36 | at most 2 |
+| gm_dect (%) | -0.05 | -21.65 | +34.08 | within 5 |
+| gm_bt (%) | -0.07 | -21.10 | +34.33 | within 5 |
+| p1db_dect (dBm, stretch) | -12.25 | -12.57 | -12.63 | at least -20 |
+| p1db_bt (dBm, stretch) | -9.21 | -9.40 | -10.42 | at least -20 |
+| k_dect (stretch) | 9.07 | 12.64 | 6.60 | above 1 |
+| k_bt (stretch) | 11.71 | 15.09 | 9.69 | above 1 |
 
-The 40-sample mismatch rows read gm_dect -2.77 to +2.47 % and gm_bt -4.07 to +4.25 % at tt. As
-before, the ss and ff columns show a block whose gm is not held, because the servo is not built, and
-nf_dect misses at ss. The fault input_w_half_s11 reads s11_dect -8.37 dB at ff and is caught, and
-switch_drain_open is caught. input_w_half_gain is not: gain_dect reads 17.00, 16.39 and 16.81 dB at tt,
-ss and ff.
+The 40-sample mismatch rows read gm_dect -2.29 to +2.51 % and gm_bt -3.44 to +4.41 % at tt. The ss
+and ff columns show a block whose gm is not held, because the servo is not built, and nf_dect misses
+at ss. With VG set at ss to hold the DECT gm (0.8935 V, gm_error_pct -0.02 %, the runs are in the
+History section), nf_dect still reads 4.34 dB, so the servo alone will not meet the row. The fault
+input_w_half_s11 reads s11_dect -8.47 dB at ff and is caught, and switch_drain_open is caught.
+input_w_half_gain is not: gain_dect reads 16.66, 16.05 and 16.41 dB at tt, ss and ff.
 
 ## History
 
 The first sizes were worked out from the thesis equations with a few single-device ngspice runs
 and typed into both parameter files, then changed from stepped runs on the extracted block. They are
-kept here with their reasons, and the figures of that design close the section.
+kept here with their reasons and the figures of that design, followed by the rounds of the sizing
+loop that replaced them and the figures of its first round.
 
 ### Matching equations
 
@@ -197,3 +203,52 @@ until the servo exists, and gm_bt_mc is marginal.
 In this run the fault input_w_half_s11 (half the M0 and MA fingers) moves s11_dect to -8.64 dB at ff
 and switch_drain_open (the via from MSW to CX cut) to -3.15 to -2.62 dB, so both are caught.
 input_w_half_gain is not: gain_dect reads 17.49, 16.75 and 17.27 dB at tt, ss and ff.
+
+### Rounds of the sizing loop
+
+The solve takes the capacitance that the extracted layout adds beyond its model as inputs, and the
+trim fits it again to the layout that the solve's sizes draw, so the loop ran until a solve gave the
+sizes of the layout it was fitted to.
+
+| Round | Extras in the solve (gate, CX plate) | Sizes | Trim steps of CF and CX | Extras fitted to the layout | nf_dect at ss, VG fixed | nf_dect at ss, gm held |
+|---|---|---|---|---|---|---|
+| 1, commit ecd4361 | 67.6 and 40.0 fF, fitted to the hand-sized layout | M0 120 um in fingers of 2.5 um, M1 135 um, RD 0.9 um, CF 5.93 and CX 12.15 um after the trim | 1 | 67.5 and 53.3 fF | 4.72 dB | 4.33 dB |
+| 2, not committed | 67.5 and 53.3 fF | M0 108 um in fingers of 2.25 um, M1 108 um, RD 0.8 um, CF 6.26 and CX 12.06 um | 0 | 68.75 and 50.28 fF | 4.78 dB | 4.35 dB |
+| 3, the sized block above | 68.75 and 50.28 fF | as round 2, but CX 12.04 um | 0 | 68.74 and 50.33 fF | 4.77 dB | 4.34 dB |
+
+The figures with VG fixed come from `signoff run signoff/lna.toml` on each round's design. The figures
+with gm held come from `signoff sim signoff/lna.toml gm_dect --corner ss`, with vg_dect of a scratch
+copy of `design/lna_params.spice` moved by secant steps until gm_error_pct lay within 0.4 %, and then
+`signoff sim signoff/lna.toml noise_dect --corner ss` at that VG. The VG that held gm was 0.8797 V in
+round 1 and 0.8935 V in rounds 2 and 3.
+
+Round 2 reads 0.03 dB more at ss with gm held than round 1, and its solve predicted 4.09 dB against
+the 4.03 dB of the first. The first solve's prediction used the smaller extra at the CX plate, which the
+layout of its own sizes did not have. With the fitted extras the solver ranks the 120 um device of
+round 1 below the 108 um one, so the loop keeps the solver's pick, and both miss the 4 dB row.
+
+### Figures of the first emitted design
+
+These figures come from `signoff run signoff/lna.toml` on 2026-12-24, on the design files of commit
+ecd4361 (round 1 above; rc extraction, VG fixed at 0.8274 V and 0.7656 V).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| s11_dect (dB) | -21.78 | -15.73 | -12.68 | at most -10 |
+| s11_bt (dB) | -27.62 | -18.77 | -16.20 | at most -10 |
+| gain_dect (dB) | 19.38 | 18.24 | 19.81 | at least 15 |
+| gain_bt (dB) | 17.45 | 16.43 | 18.32 | at least 10 |
+| nf_dect (dB) | 3.36 | 4.72 | 2.31 | at most 4 |
+| nf_bt (dB) | 3.49 | 4.62 | 2.49 | at most 5 |
+| iip3_dect (dBm) | -2.33 | -2.82 | -3.60 | at least -10 |
+| iip3_bt (dBm) | -2.36 | -3.50 | -5.50 | at least -10 |
+| idd_dect at 1.8 V (mA) | 2.56 | 2.27 | 2.90 | at most 5 |
+| idd_bt at 1.8 V (mA) | 1.28 | 1.19 | 1.35 | at most 2 |
+| gm_dect (%) | -0.05 | -20.97 | +32.11 | within 5 |
+| gm_bt (%) | -0.03 | -20.23 | +31.86 | within 5 |
+| p1db_dect (dBm, stretch) | -12.48 | -12.86 | -12.88 | at least -20 |
+| p1db_bt (dBm, stretch) | -9.32 | -9.53 | -10.40 | at least -20 |
+
+The 40-sample mismatch rows read gm_dect -2.77 to +2.47 % and gm_bt -4.07 to +4.25 % at tt.
+input_w_half_s11 read s11_dect -8.37 dB at ff, and input_w_half_gain read gain_dect 17.00, 16.39 and
+16.81 dB at tt, ss and ff.
