@@ -32,8 +32,10 @@ neither. The History section below gives the rounds of solve, trim and layout th
 
 ## Figures of the extracted block
 
-These figures come from `make design` (`signoff run signoff/lna.toml`) on 2026-12-24, on the work
-tree that this page's commit holds (rc extraction, VG fixed at the trimmed values).
+These figures come from `signoff run signoff/lna.toml` on 2026-12-24 (rc extraction, VG fixed at the
+trimmed values). It ran first through `make design` on the work tree that became commit d6cc740, and
+then in the CI run of a fresh clone of commit 9a96528, on the same design files, which gave every
+figure again to within 0.001.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
