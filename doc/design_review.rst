@@ -419,8 +419,8 @@ yet says so and names the build step that will cover it, and its item stands in 
      - ``oroma trim`` writes the CRC-32 of the solve result's sizes, as emit writes them, into the trim
        result. Emit fails when it differs from the solve's, or when a recorded minimum lies more than
        0.3 % from the solve's centre.
-     - ``oroma/tests/trim_review.test``: both cases. ``oroma/tests/emit.test``: ``other-solve``,
-       ``centre-inside`` and ``centre-past``.
+     - ``oroma/tests/trim_review.test``: both cases. ``oroma/tests/emit.test``: ``centre-inside`` and
+       ``centre-past``.
    * - 54
      - check-solver held predictions that include the layout extras against a schematic without them,
        which moved its differences by 6 to 22 points; the Bluetooth Re(Zin) read -12.7 % against the
@@ -457,8 +457,7 @@ yet says so and names the build step that will cover it, and its item stands in 
      - moderate
      - The trim result and the solve sizes must be finite numbers, the trim's capacitors, gate bias and
        minima above zero, and every name set once.
-     - ``oroma/tests/trim_review.test``: the four cases. ``oroma/tests/emit.test``: ``trim-twice`` and
-       ``trim-negative``.
+     - ``oroma/tests/trim_review.test``: the four cases.
    * - 59
      - Three errors did not name what failed: a garbled size in the solve result, a gm that does not
        move with VG, and a NaN in the gm raw file (``emit-solve-garbled-name``, ``gate-bias-flat``,

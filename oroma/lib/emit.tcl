@@ -17,7 +17,11 @@ namespace eval emit {
         rd_w rd_l rb_w rb_l msw_l msw_nf msw_w rp_w rp_l rcas_w rcas_top_l rcas_bot_l
         cbyp_w cbyp_l ccas_n cvg_n cdd_n gm_dect gm_bt f_dect f_bt ls lg cin q_ind q_cap cload cblock_out}
     variable trim_keys {cf_side cx_side vg_dect vg_bt f_min_dect f_min_bt solve_crc32}
-    variable centre_tolerance 0.003
+}
+
+# Tell whether a value is a finite number
+proc emit::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}
 }
 
 # Read a trim result, a Tcl file of set lines written by oroma trim
@@ -43,7 +47,7 @@ proc emit::read_trim {path} {
         if {![regexp {^set\s+([a-z0-9_]+)\s+(\S+)$} $line -> name value] || ![string is double -strict $value]} {
             error "$path:$lineno: unparsed line: $line"
         }
-        if {$value != $value || abs($value) == Inf} {
+        if {![finite $value]} {
             error "$path:$lineno: $name is not a finite number: $value"
         }
         if {[dict exists $values $name]} {
@@ -78,9 +82,8 @@ proc emit::sizes_crc32 {result} {
     return [zlib crc32 $text]
 }
 
-# Check that a trim result was made from this solve result and centres its modes
+# Check that a trim result was made from this solve result and centres its modes within the trim's tolerance
 proc emit::check_trim {result trim} {
-    variable centre_tolerance
     if {[dict get $trim solve_crc32] != [sizes_crc32 $result]} {
         error "the trim result was made from another solve result: its sizes' CRC-32 is [dict get $trim solve_crc32],\
             this solve's is [sizes_crc32 $result]; run make trim"
@@ -88,7 +91,7 @@ proc emit::check_trim {result trim} {
     foreach mode {dect bt} {
         set centre [dict get $result design f_$mode]
         set minimum [dict get $trim f_min_$mode]
-        if {abs($minimum / $centre - 1) > $centre_tolerance} {
+        if {abs($minimum / $centre - 1) > $trim::extracted_tolerance} {
             error [format "the trim result puts the %s minimum at %.1f MHz, %.2f %% from the solve's centre of %.1f MHz" \
                 $mode [expr {$minimum / 1e6}] [expr {100 * ($minimum / $centre - 1)}] [expr {$centre / 1e6}]]
         }
@@ -105,7 +108,7 @@ proc emit::values {result trim} {
             error "the solve result has no $name"
         }
         set value [dict get $design $name]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        if {![finite $value]} {
             error "the solve result gives $name as '$value', not a finite number"
         }
         dict set values $name $value

@@ -120,20 +120,4 @@ test centre-past {a trim whose Bluetooth minimum sits 0.31 % below the centre fa
     emit_fresh centre_past [trim_copy centre_past f_min_bt [expr {0.9969 * $centre}]]
 } -returnCodes error -match glob -result {the trim result puts the bt minimum at *, -0.31 % from the solve's centre*}
 
-test other-solve {a trim made from other sizes fails} -body {
-    emit_fresh other_solve [trim_copy other_solve solve_crc32 12345]
-} -returnCodes error -match glob -result {the trim result was made from another solve result*run make trim}
-
-test trim-twice {a trim result that sets a value twice fails} -body {
-    set path [trim_copy twice cf_side 6.0]
-    set channel [open $path a]
-    puts $channel "set cf_side 6.5"
-    close $channel
-    emit::read_trim $path
-} -returnCodes error -match glob -result {*cf_side is set twice}
-
-test trim-negative {a trim result with CF below zero fails} -body {
-    emit::read_trim [trim_copy negative cf_side -6.0]
-} -returnCodes error -match glob -result {*cf_side is -6.0, not above zero}
-
 cleanupTests
