@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TABLES := $(shell tclsh oroma/oroma.tcl characterise --list)
 GMID := $(TABLES:%=tests/cases/gmid/%.tsv)
 
-.PHONY: all design netlists layout signoff test clean tables solve check-solver trim params FORCE
+.PHONY: all design netlists layout signoff test clean tables solve check-solver trim params servo check-servo FORCE
 
 all: netlists layout
 
@@ -63,6 +63,21 @@ params:
 # Run the solver's sizing on the schematic and compare its predictions
 check-solver: netlists
 	tclsh oroma/oroma.tcl check-solver
+
+# Size both servo cores, run them in ngspice and write the servo study
+servo: build/oroma/solve/lna.tcl
+	tclsh oroma/oroma.tcl servo
+
+# Compare each servo budget with its mismatch samples
+check-servo: build/oroma/servo/servo.tcl
+	tclsh oroma/oroma.tcl check-servo
+
+build/oroma/servo/servo.tcl:
+	$(MAKE) servo
+
+# Make the solve result without rewriting the n study
+build/oroma/solve/lna.tcl:
+	tclsh oroma/oroma.tcl solve --doc ""
 
 # Compute the M0 gate resistance of the drawn fingers
 benches/gate_resistance.spice: benches/gate_resistance.tcl design/lna_params.tcl

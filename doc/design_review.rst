@@ -12,7 +12,11 @@ rows 41 to 45 were found while building the solver. Rows 46 to 51 were found whi
 ``oroma trim`` and ``oroma emit`` and signing off the emitted design, and row 52 when the solve was run
 again on the fit to the emitted layout. Rows 53 to 61 come from a review of ``oroma emit``, ``oroma trim``
 and ``oroma check-solver`` by a reviewer who had no part in them, with the requirements, the plan and
-the code; its cases are in ``oroma/tests/trim_review.test``. A row whose part is not built
+the code; its cases are in ``oroma/tests/trim_review.test``. Rows 62 to 64 give the findings 15 to 17
+of the review of the servo plan as the servo study answers them, and rows 65 to 70 were found while
+building the study. Rows 71 to 79 come from a review of ``oroma servo`` and ``oroma check-servo`` by a
+reviewer who had no part in them, with the requirements, the plan and the code; its cases are in
+``oroma/tests/servo_review.test``. A row whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -52,10 +56,13 @@ yet says so and names the build step that will cover it, and its item stands in 
    * - 5
      - The mismatch budget was set in DECT mode with the single-device AVT.
      - serious
-     - The budget is made at the Bluetooth point with the pair AVT, with three recorded attempts.
-     - ``oroma fit-avt`` fits the pair-difference AVT (``tests/cases/mismatch/avt.tsv``), and
-       ``oroma/tests/mismatch.test`` holds it to direct 200-pair runs. The budget itself waits for
-       the servo (build step 5).
+     - ``oroma servo`` makes the budget term by term at the Bluetooth point and in DECT mode, with the
+       AVT fit and its length term for each device, and records three attempts in
+       ``doc/servo_study.md``.
+     - ``make servo`` and ``make check-servo`` in ``.ci/run``: each attempt's predicted sigma of both gm
+       rows against its 40 samples within a factor of 1.5. ``oroma/tests/servo.test`` holds one sizing's
+       budget to a hand calculation. ``oroma/tests/mismatch.test`` holds the AVT fit to direct 200-pair
+       runs.
    * - 6
      - A start-up that pushes current into branch A latches the zero-current state.
      - serious
@@ -478,3 +485,139 @@ yet says so and names the build step that will cover it, and its item stands in 
      - minor
      - The trim and the fit of the extras fail when the determinant is below 1e-6 of its terms.
      - ``oroma/tests/trim_review.test``: ``centre-ill-conditioned``.
+   * - 62
+     - Every replica-core attempt misses gm_bt_mc on paper (finding 15 of the servo plan's review).
+       The study reads the replica core with the largest replica that the supply rows allow (N = 4,
+       K = 4) at 16.40 % by its budget and 19.44 % from 40 samples in Bluetooth mode, against 5 %.
+     - serious
+     - The study compares the replica and the direct core by budget and by ideal-op-amp core runs before
+       any op-amp or layout is drawn. The direct core at K = 8 with RD in four units meets both Monte
+       Carlo rows (4.43 % and 4.82 % in Bluetooth mode); no attempt meets every limit (rows 69 and 70),
+       so it is taken forward and not picked.
+     - ``make servo`` and ``make check-servo`` in ``.ci/run`` (``doc/servo_study.md``).
+   * - 63
+     - With RD sensing the op-amp offset is a main term (finding 16). In the picked core 5 mV at the
+       op-amp input moves gm by -0.604 % per mV in Bluetooth mode.
+     - serious
+     - The budget takes the offset through the core's own sensitivity and gives the offset sigma the
+       other terms leave by budget and by samples (1.66 mV), the sensed-node range (1.075 to 1.836 V)
+       and so an nfet input pair.
+     - ``oroma/tests/servo.test``: the budget's offset sensitivity against a 5 mV core run within a factor
+       of 2 in both modes.
+   * - 64
+     - The loop relation left out branch B's body effect (finding 17).
+     - serious
+     - Branch B's threshold is taken at its own source-body voltage from an ngspice sweep at its own
+       current density.
+     - ``oroma/tests/servo.test``: gm of M0 from the model within 1 % of the core deck in both modes, and
+       RREF with the body effect against without it apart by more than 5 %.
+   * - 65
+     - The res_high_po head mismatch of the kit (6.3 % over the square root of the width) gives an RD
+       of 2.85 by 0.8 um a sigma of 1.98 % (200 instances), so the RD ratio was the largest term of the
+       direct core, 3.02 % of gm sigma in Bluetooth mode at K = 4.
+     - serious
+     - The direct core's RD and its replica are built of four units in parallel of 2.85 by 6.97 um each,
+       with the same resistance, which cuts the term to 0.40 %.
+     - ``make servo``, attempt 3. ``oroma/tests/servo.test``: the resistor sigma against the kit's own
+       formula.
+   * - 66
+     - The tables take gm from the AC drain current, which at tt reads 1.8 % below the model's own
+       ``@m[gm]``, so a core deck that read ``@m[gm]`` stood 1.8 % above the model at the same RREF.
+     - moderate
+     - The core decks read gm as the gm bench does, from the AC drain current into RFOUT held at AC
+       ground at 100 MHz, over the AC gate-source voltage.
+     - ``oroma/tests/servo.test``: gm from the model within 1 % of the core deck in both modes.
+   * - 67
+     - Linear interpolation of the drain current between the 25 mV VGS samples of the tables put
+       branch B's VGS a few millivolts off in weak inversion, which at about 0.7 % per mV moved the
+       predicted gm by 1 to 2 %.
+     - moderate
+     - The servo model takes VGS from a cubic in the log of the current, and gm and gds from gm/ID and
+       gds/ID at that VGS.
+     - ``oroma/tests/servo.test``: gm from the model within 1 % of the core deck in both modes.
+   * - 68
+     - The ideal op-amp of the core decks settled in the zero-current state with 5 mV of offset
+       (VG at -49 V), and in another copy at VG of 124 V, where a saturated node turned the loop around.
+     - moderate
+     - The op-amp output is held within 0.25 V of the expected gate voltage by a tanh, and the decks set
+       the gate by .nodeset. A copy whose op-amp inputs stay more than 0.1 mV apart, or whose gate sits
+       more than 0.9 of the 0.25 V clamp from the expected gate voltage, fails the run (row 77).
+     - The offset probe and the corner runs of every attempt in ``make servo``;
+       ``oroma/tests/servo_review.test``: ``review-loop-settled``.
+   * - 69
+     - The ideal direct core spreads -6.05 to +5.29 % in DECT mode at the corners of the limits file,
+       outside the gm rows. The divider's VCAS of 0.80 VDD moves gm by -1.90 and +1.28 % at 1.62 and
+       1.98 V at tt, and with VCAS held at 1.44 V the same core spans -3.97 to +4.13 %.
+     - serious
+     - Not fixed yet. gm_dect and gm_bt stand in ``signoff/pending``, and the cascode bias is to be
+       taken up with lna_servo (build step 5).
+     - ``make servo``: the corner runs and the held-VCAS runs of the picked core.
+   * - 70
+     - The direct core's path at RFSRC (the active reference, its MODE switch and branch B's source
+       admittance with its channel noise, and the idle reference behind its off switch) adds 0.091 to
+       the noise factor at ss in DECT mode, which puts the model's nf_dect at ss at 4.06 dB against its
+       4 dB limit (3.90 dB without a core).
+     - serious
+     - Not fixed yet. The study takes the core forward and says so; nf_dect already stands in
+       ``signoff/pending`` at 4.77 dB (issue 18), and the path's noise is to be measured with lna_servo
+       in place (build step 5).
+     - ``make servo``: the noise share of every attempt. ``oroma/tests/servo.test``: ``noise-share-dect``
+       and ``noise-share-bt``, the share against a Norton fold of the path and its load against a hand
+       fold of the whole path.
+   * - 71
+     - The offset sigma handed to the op-amp came from the budget alone, while the row is also judged
+       from the samples: attempt 3 left 1.95 mV, which put its Bluetooth figure from the samples at
+       5.35 %.
+     - serious
+     - ``servo::offset_room`` takes the tighter of budget and samples (1.66 mV).
+     - ``oroma/tests/servo_review.test``: ``review-offset-room-samples``.
+   * - 72
+     - ``check-servo`` passed a result that had lost attempt 3.
+     - moderate
+     - ``check_main`` asks for the attempts 1, 2a, 2b and 3.
+     - ``oroma/tests/servo_review.test``: ``review-check-missing-attempt``.
+   * - 73
+     - ``check-servo`` took a sampled sigma from 3 samples as a 40-sample run.
+     - moderate
+     - ``check_budget`` asks for 40 samples in each mode.
+     - ``oroma/tests/servo_review.test``: ``review-check-few-samples``.
+   * - 74
+     - The pick took an attempt whose ideal corner spread leaves the gm rows, as it looked at the Monte
+       Carlo and supply rows only.
+     - serious
+     - ``servo::pick`` asks for the spread and the noise rows too, and gives apart the attempt taken
+       forward when none meets every limit.
+     - ``oroma/tests/servo_review.test``: ``review-pick-spread``.
+   * - 75
+     - The pick ignored the noise rows: an attempt whose core puts nf_dect at ss at 4.10 dB would still be
+       picked on its Monte Carlo figure.
+     - serious
+     - ``servo::record`` judges the RF rows with ``servo::nf_ok`` against the noise rows of the limits
+       file, and the pick passes over an attempt that breaks one.
+     - ``oroma/tests/servo_review.test``: ``review-pick-noise``.
+   * - 76
+     - The replica core's model misses its deck by +1.52 % (DECT) and +1.26 % (Bluetooth) at ff, -40 C,
+       outside the 1 % that the plan asks of the predicted gm.
+     - minor
+     - Not fixed: the replica core is not taken forward, and the direct core's model stays within 1 %
+       of its deck at every corner of the limits file. The case is a listed miss in ``tests/misses``.
+     - ``oroma/tests/servo_review.test``: ``review-model-deck-corners``.
+   * - 77
+     - A core copy whose op-amp never closed the loop came back as a gm reading instead of an error.
+     - minor
+     - ``run_cores`` checks the residue and the gate line of every copy (row 68).
+     - ``oroma/tests/servo_review.test``: ``review-loop-settled``.
+   * - 78
+     - The noise and load at RFSRC left out the idle reference path, which the plan counts.
+     - serious
+     - ``servo::rf`` adds the idle reference behind its off switch, with the switch's capacitances from
+       an AC run of the switch at ss.
+     - ``oroma/tests/servo_review.test``: ``review-rf-idle-path``; ``oroma/tests/servo.test``:
+       ``noise-share-dect`` and ``noise-share-bt``.
+   * - 79
+     - Attempt 3 said RD and its replica take four times the area; four units at the same resistance
+       take about 35 times, and the page was not what the code writes from the result file.
+     - minor
+     - The page gives the area ratio from the sizing (34.8), and the page is written by the same
+       run as the result file.
+     - ``oroma/tests/servo_review.test``: ``review-cut-area`` and ``review-doc-current``.

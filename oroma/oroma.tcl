@@ -1,7 +1,7 @@
 # OROMA command line
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim} {
+foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim servo} {
     source [file join $root oroma lib $library.tcl]
 }
 source [file join $root benches gate_resistance.tcl]
@@ -14,6 +14,8 @@ proc usage {} {
     puts stderr "       tclsh oroma/oroma.tcl check-solver ?--result FILE? ?--work DIR?"
     puts stderr "       tclsh oroma/oroma.tcl trim ?--result FILE? ?--out FILE? ?--limit STEPS?"
     puts stderr "       tclsh oroma/oroma.tcl emit ?--result FILE? ?--trim FILE|none? ?--out DIR?"
+    puts stderr "       tclsh oroma/oroma.tcl servo ?--result FILE? ?--out FILE? ?--work DIR? ?--doc FILE?"
+    puts stderr "       tclsh oroma/oroma.tcl check-servo ?--study FILE?"
     exit 2
 }
 
@@ -112,6 +114,27 @@ switch -- $command {
         }
         if {[catch {emit::main $values [string trim "tclsh oroma/oroma.tcl emit [join $words]"]} message]} {
             puts stderr "emit: $message"
+            exit 1
+        }
+    }
+    servo {
+        lassign [options $words {result build/oroma/solve/lna.tcl out build/oroma/servo/servo.tcl work build/oroma/servo doc doc/servo_study.md}] \
+            positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {servo::main $values [string trim "tclsh oroma/oroma.tcl servo [join $words]"]} message]} {
+            puts stderr "servo: $message"
+            exit 1
+        }
+    }
+    check-servo {
+        lassign [options $words {study build/oroma/servo/servo.tcl}] positional values
+        if {[llength $positional] != 0} {
+            usage
+        }
+        if {[catch {servo::check_main $values} message]} {
+            puts stderr "check-servo: $message"
             exit 1
         }
     }

@@ -10,7 +10,7 @@ The sizes stand once, in `design/lna_params.tcl` (schematics and layout scripts)
 `design/lna_params.spice` (testbenches), which `oroma emit` writes from the results of `oroma solve` and
 `oroma trim`. The xschem schematics, the Magic layout scripts and the ngspice benches all read them.
 `doc/first_sizing.md` gives the sized block, its sign-off figures and the hand sizes that came before.
-`oroma servo` is not built yet.
+`doc/servo_study.md` compares the two cores of the gm servo; no attempt meets every limit, and the core it takes forward is not drawn yet.
 
 ## Set-up and use
 
@@ -114,6 +114,36 @@ first, then a table of all six figures, and writes both to `build/oroma/check_so
 does not fail the command. It exits 0 whenever it ran, and fails only when a run fails, a figure is
 missing or the result file is missing or garbled. It takes a few seconds. `make test` runs it on the
 committed design in `oroma/tests/check_solver.test`.
+
+## Servo study
+
+`make servo` sizes both cores of the gm servo for the design in `build/oroma/solve/lna.tcl` (made by
+`tclsh oroma/oroma.tcl solve --doc ""` when it is missing) and writes `doc/servo_study.md` and
+`build/oroma/servo/servo.tcl`. It runs `tclsh oroma/oroma.tcl servo`, which takes `--result`, `--out`,
+`--work` and `--doc`, and takes about 4 minutes on one core. For each attempt it prints the Monte Carlo
+figures of both modes, the ideal corner spread and whether the supply rows hold.
+
+Each core is sized from the gm/ID tables and the AVT fit. RREF_DECT and RREF_BT are set at tt so that
+the bench gm of M0 meets its target in each mode, with the MODE switch counted, and each switch is
+sized below 1 % of its reference at ss. The model takes each device at its own drain voltage and
+branch B's threshold at its own source-body voltage, from an ngspice sweep at branch B's current
+density. The mismatch budget steps each device's threshold by 1 mV, each load resistor by 1 % and the
+op-amp input by 1 mV, and multiplies each sensitivity by its sigma: the AVT fit with its length term
+for the devices, 200 res_high_po instances for each RD unit, and 1.5 mV for the op-amp until it is
+sized. The core decks then run each core with an ideal op-amp at tt, ss and ff at -40, 27 and 85 C,
+at both ends of the supply at tt, and as 40 mismatch samples in each mode at tt with fixed seeds.
+
+The study runs three attempts: the replica core with the largest replica that the supply rows allow,
+the direct core at K = 4 and K = 8, and the attempt with the least Bluetooth figure with its largest
+budget term cut. It picks the attempt with the least Bluetooth figure among those that meet both
+Monte Carlo rows, every supply row, the gm rows at the corners with the op-amp ideal and the noise
+rows in the model. When none does, it takes forward the attempt with the least Bluetooth figure among
+those that meet both Monte Carlo rows and every supply row, and says which limit each misses. It gives
+the op-amp's input pair, sensed-node range, offset and current for the attempt picked or taken forward.
+
+`make check-servo` reads `build/oroma/servo/servo.tcl` and fails when an attempt's predicted sigma
+of either gm row lies more than a factor of 1.5 from its 40 samples, either way. It runs
+`tclsh oroma/oroma.tcl check-servo ?--study FILE?`. `.ci/run` runs both targets.
 
 ## Testbenches
 
