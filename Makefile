@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := lna_core lna_band_switch lna_top
+CELLS := lna_core lna_band_switch lna_top servo_opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -23,12 +23,16 @@ design: netlists layout
 netlists: $(NETLISTS)
 
 # Netlist each cell with its subcells, since lna_top.spice holds their subcircuits
-build/xschem/%.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc xschem/netlist.tcl oroma/lib/diffusion.tcl design/lna_params.tcl
+build/xschem/%.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/servo_opamp.sch xschem/xschemrc xschem/netlist.tcl oroma/lib/diffusion.tcl design/lna_params.tcl design/servo_params.tcl
 	tclsh xschem/netlist.tcl $*
+
+# Draw the op-amp schematic again when its sizes change, since the count of bias units follows them
+xschem/servo_opamp.sch: xschem/servo_opamp_sch.tcl design/servo_params.tcl
+	tclsh xschem/servo_opamp_sch.tcl
 
 layout: $(GDS)
 
-$(GDS) &: layout/build.tcl layout/lna_core.tcl layout/lna_band_switch.tcl layout/lna_top.tcl design/lna_params.tcl
+$(GDS) &: layout/build.tcl layout/lna_core.tcl layout/lna_band_switch.tcl layout/lna_top.tcl layout/rows.tcl layout/servo_opamp.tcl design/lna_params.tcl design/servo_params.tcl
 	@mkdir -p build/gds build/magic
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl < /dev/null > magic.log 2>&1 || (tail -40 magic.log; exit 1)
 	@for gds in $(GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done

@@ -16,7 +16,11 @@ the code; its cases are in ``oroma/tests/trim_review.test``. Rows 62 to 64 give 
 of the review of the servo plan as the servo study answers them, and rows 65 to 70 were found while
 building the study. Rows 71 to 79 come from a review of ``oroma servo`` and ``oroma check-servo`` by a
 reviewer who had no part in them, with the requirements, the plan and the code; its cases are in
-``oroma/tests/servo_review.test``. A row whose part is not built
+``oroma/tests/servo_review.test``. Rows 80, 81, 83, 84, 89 and 90 were found while sizing and drawing the
+servo op-amp, and rows 82 and 85 to 88 come from a review of the op-amp by a reviewer who had no part in
+it, with the requirements and the plan; its cases are in ``oroma/tests/opamp_review.test``. The figures
+of rows 7, 14, 63 and 80 to 88 come from ``make servo`` on the commit that the pending rows name. A row
+whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -71,8 +75,14 @@ yet says so and names the build step that will cover it, and its item stands in 
    * - 7
      - An op-amp compensated as a follower oscillates inside the servo loop.
      - serious
-     - The op-amp is compensated for the whole loop, with 60 degrees of margin broken at VG.
-     - Not yet covered: build step 5.
+     - ``oroma servo`` sets the op-amp's gain-bandwidth from the loop's other part (row 80) and runs the
+       whole loop in ngspice broken at the op-amp's output, at tt, ss and ff at -40, 27 and 85 C in both
+       modes; the sized op-amp keeps at least 68.2 degrees (ff, 85 C, DECT mode), and a sizing under 60
+       degrees is rejected or its gain-bandwidth lowered.
+     - ``make servo`` (``doc/servo_study.md``, the op-amp); ``oroma/tests/opamp_review.test``:
+       ``review-loop-whole`` (a second whole-loop run by injection at VG, within 0.1 degree) and
+       ``review-loop-crossings`` (every process, supply and temperature). The loop benches ``loop_dect``
+       and ``loop_bt`` wait for lna_servo (build step 5).
    * - 8
      - The servo_finger_cut fault moves gm by only 0.2 to 1.2 %, so it can't fail gm_dect.
      - serious
@@ -119,8 +129,11 @@ yet says so and names the build step that will cover it, and its item stands in 
      - moderate
      - The solver checks the op-amp input range and cascode margins at every corner and crossing.
      - The cascode margins at ss, 85 C and 1.62 V are checked by ``oroma solve`` from the tables and a
-       transient (``doc/n_study.md``). The op-amp input range and the crossings are not yet covered
-       (build steps 5 and 8).
+       transient (``doc/n_study.md``). ``oroma servo`` sweeps the sized op-amp as a follower at tt, ss and ff
+       at -40, 27 and 85 C and rejects a sizing whose input range misses the sensed nodes of the core's runs
+       there; the common-gate op-amp keeps at least 85 mV (ss, 85 C, low end), ``make servo``,
+       ``oroma/tests/opamp.test`` (``judge-range``) and ``oroma/tests/opamp_review.test``
+       (``review-range-supplies``). The crossings are not yet covered (build step 8).
    * - 15
      - The noise benches divide by the noise of a 50 ohm source at the corner temperature. At ss and
        85 C that source is 1.235 times too noisy, so a DECT reading of 3.9 dB is really 4.5 dB against
@@ -502,8 +515,12 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The budget takes the offset through the core's own sensitivity and gives the offset sigma the
        other terms leave by budget and by samples (1.66 mV), the sensed-node range (1.075 to 1.836 V)
        and so an nfet input pair.
+       The op-amp is then sized for that room: its offset sigma is 0.92 mV by the budget and 0.87 mV over 40
+       followers, and with its systematic offset the rows read 3.18 % (DECT) and 4.57 % (Bluetooth). The
+       input is a common-gate pfet stage, not the nfet pair of the plan (row 81).
      - ``oroma/tests/servo.test``: the budget's offset sensitivity against a 5 mV core run within a factor
-       of 2 in both modes.
+       of 2 in both modes. ``oroma/tests/opamp.test``: ``offset-budget`` (budget against 40 samples within a
+       factor of 1.5) and ``judge-offset``. The sign-off row ``opamp_offset`` over 40 samples.
    * - 64
      - The loop relation left out branch B's body effect (finding 17).
      - serious
@@ -621,3 +638,85 @@ yet says so and names the build step that will cover it, and its item stands in 
      - The page gives the area ratio from the sizing (34.8), and the page is written by the same
        run as the result file.
      - ``oroma/tests/servo_review.test``: ``review-cut-area`` and ``review-doc-current``.
+   * - 80
+     - The loop's other part of the direct core adds 2.7 to 7.9 dB, not the 30 to 40 dB of the plan, and
+       its phase turns at a few hundred kilohertz: M0's gate sits behind RB with the 11 pF DC block while
+       branch B's gate sits on VG, so above that pole branch B's path, which raises the sensed difference
+       as VG rises, is left alone with a gain near 2.
+     - serious
+     - The op-amp's gain-bandwidth is set where every part keeps its phase within 10 degrees (20.8 kHz by
+       the tables), and the whole loop is run at each process and temperature (row 7).
+     - ``make servo``: the loop part table of ``doc/servo_study.md``; ``oroma/tests/opamp.test``:
+       ``loop-reach-lag``.
+   * - 81
+     - An nfet pair on a pfet mirror can't hold the sensed nodes, which sit 0.14 to 0.55 V below VDD: its
+       input range misses them by 196 mV at ff, -40 C, and its error there puts the Bluetooth row at 10 %.
+     - serious
+     - ``oroma servo`` sizes two topologies and takes the first that passes every check: the common-gate
+       pfet input, whose sources take the sensed nodes, which keeps 134 to 574 mV of margin at the top.
+     - ``make servo``; ``oroma/tests/opamp.test``: ``judge-range``.
+   * - 82
+     - With the common-gate op-amp, a DECT loop released from VG held at 1.3 V stayed there, drawing 8.9 mA
+       at tt against the 5 mA row: below its input range the stage leaves x to its mismatch and OUT went
+       to VDD.
+     - serious
+     - MK, a narrow long pfet from VDD into x with its gate on INP, drives OUT low once INP leaves the
+       range. The loop then falls to the zero-current state at tt and ff, which the start-up of lna_servo
+       must leave; not fixed until the start-up is built (build step 5).
+     - ``oroma/tests/opamp_review.test``: ``review-latch-high``, a listed miss in ``tests/misses``.
+   * - 83
+     - The common-gate pair is driven at its sources with its well on VDD, so its transconductance is
+       gm + gmbs, 25 % above gm, and the op-amp's unity-gain frequency came out 49 % above the tables'.
+     - moderate
+     - The sizing takes (gm + gmbs) / gm from an ngspice .op of the pair device at its current.
+     - ``oroma/tests/opamp.test``: ``gain-schematic`` (gain and unity-gain frequency within 25 % of an .ac
+       run of the schematic) and ``ugf-hand``.
+   * - 84
+     - Mirror devices of 0.43 and 0.84 um copying 107 and 20 um diodes did not follow their ratio: M6
+       carried 3.5 times its share.
+     - moderate
+     - Devices of a mirror with a large ratio are at least 1 um wide, and M6 at least 2 um.
+     - ``oroma/tests/opamp.test``: ``gain-schematic``.
+   * - 85
+     - The offset was judged at 0.8 VDD only, while the input range allows the follower's error to move
+       1 mV; a follower 0.9 mV off at the sensed nodes passed and put the Bluetooth row at 5.17 %.
+     - minor
+     - The judgement takes the follower's largest error over the sensed nodes at tt, 27 C.
+     - ``oroma/tests/opamp_review.test``: ``review-range-bound-offset``.
+   * - 86
+     - The loop part kept the gm bench's 1 nF AC short on RFOUT, which lna_top lacks; the loop gain at DC
+       was read at 1 Hz, past the op-amp's dominant pole; the loop was run at the three corners of the
+       limits file only, and the page's crossing came from the tables at tt.
+     - moderate
+     - The short is left out, the loop is read from 0.01 Hz at each process and temperature, and the page
+       gives the crossings its runs read (19.1 to 81.7 kHz).
+     - ``oroma/tests/opamp_review.test``: ``review-loop-part-short``, ``review-loop-worst-pick`` and
+       ``review-crossing-claim``; ``review-loop-gain-dc`` stays a listed miss, since the op-amp's own gain
+       is read with OUT at 0.8 VDD and the loop's with OUT at VG.
+   * - 87
+     - The op-amp's current left out what its inputs draw, and the judgement took a current or an offset
+       sigma below zero as good.
+     - minor
+     - The follower runs on its own supply and its INP draw is added; both values below zero fail.
+     - ``oroma/tests/opamp_review.test``: ``review-current-inputs`` and ``review-judge-negative``.
+   * - 88
+     - The op-amp's offset at the loop's point moves the corner gm rows by 0.12 to 0.16 % in DECT mode, to
+       -5.91 % at ss, 85 C and +5.41 % at ff, -40 C.
+     - moderate
+     - Not fixed: the core with the op-amp ideal already misses those rows (row 69), and gm_dect stands in
+       ``signoff/pending``.
+     - ``oroma/tests/opamp_review.test``: ``review-corner-rows-offset``, a listed miss in ``tests/misses``.
+   * - 89
+     - The kit's cap_mim_m3_1 generator takes at most 30 um a side and clamps a larger one without an error.
+     - minor
+     - CC is drawn as a 2 by 2 array of 30 um units with the same total area.
+     - ``signoff run``: LVS and extraction of servo_opamp.
+   * - 90
+     - The sign-off refuses a command bench whose command does not read ``$SIGNOFF_NETLIST``, so the layout
+       check's figures were not taken.
+     - minor
+     - The layout check also reads the extracted netlist and holds the gate width on each ring net (or the
+       source width of the pair) to the layout's within 1 %.
+     - ``oroma/tests/layout_check.test``: the netlist cases; the rows ``layout_faults`` and
+       ``opamp_layout_faults`` in ``signoff run``, with the faults ``guard_ring_deleted`` and
+       ``opamp_dummy_deleted``.

@@ -9,7 +9,7 @@ if {$script ne "" && [file exists $script]} {
 }
 set gds_dir [file join $root build gds]
 file mkdir $gds_dir
-foreach cell {lna_core lna_band_switch lna_top} {
+foreach cell {lna_core lna_band_switch lna_top servo_opamp} {
     file delete [file join $gds_dir $cell.gds]
 }
 
@@ -27,14 +27,15 @@ proc clear_cells {} {
 
 if {[catch {
     crashbackups stop
-    foreach {cell sources} {
-        lna_core {lna_core}
-        lna_band_switch {lna_band_switch}
-        lna_top {lna_core lna_band_switch lna_top}
+    foreach {cell params sources} {
+        lna_core lna_params {lna_core}
+        lna_band_switch lna_params {lna_band_switch}
+        lna_top lna_params {lna_core lna_band_switch lna_top}
+        servo_opamp servo_params {rows servo_opamp}
     } {
         # draw the cell and what it places
         clear_cells
-        source [file join $root design lna_params.tcl]
+        source [file join $root design $params.tcl]
         foreach part $sources {
             puts "build: drawing $part"
             source [file join $root layout $part.tcl]

@@ -1,7 +1,7 @@
 # OROMA command line
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim servo} {
+foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim servo opamp} {
     source [file join $root oroma lib $library.tcl]
 }
 source [file join $root benches gate_resistance.tcl]
@@ -14,7 +14,7 @@ proc usage {} {
     puts stderr "       tclsh oroma/oroma.tcl check-solver ?--result FILE? ?--work DIR?"
     puts stderr "       tclsh oroma/oroma.tcl trim ?--result FILE? ?--out FILE? ?--limit STEPS?"
     puts stderr "       tclsh oroma/oroma.tcl emit ?--result FILE? ?--trim FILE|none? ?--out DIR?"
-    puts stderr "       tclsh oroma/oroma.tcl servo ?--result FILE? ?--out FILE? ?--work DIR? ?--doc FILE?"
+    puts stderr "       tclsh oroma/oroma.tcl servo ?--result FILE? ?--out FILE? ?--work DIR? ?--doc FILE? ?--params STEM?"
     puts stderr "       tclsh oroma/oroma.tcl check-servo ?--study FILE?"
     exit 2
 }
@@ -118,7 +118,7 @@ switch -- $command {
         }
     }
     servo {
-        lassign [options $words {result build/oroma/solve/lna.tcl out build/oroma/servo/servo.tcl work build/oroma/servo doc doc/servo_study.md}] \
+        lassign [options $words {result build/oroma/solve/lna.tcl out build/oroma/servo/servo.tcl work build/oroma/servo doc doc/servo_study.md params design/servo_params}] \
             positional values
         if {[llength $positional] != 0} {
             usage

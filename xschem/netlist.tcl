@@ -1,9 +1,9 @@
-# Netlist the LNA schematics
+# Netlist the schematics
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cells $argv
 if {$cells eq {}} {
-  set cells {lna_core lna_band_switch lna_top}
+  set cells {lna_core lna_band_switch lna_top servo_opamp}
 }
 set out [file join $root build xschem]
 file mkdir $out
@@ -18,6 +18,11 @@ file mkdir [file join $env(HOME) .xschem]
 namespace eval sizes [list source [file join $root design lna_params.tcl]]
 source [file join $root oroma lib diffusion.tcl]
 array set units [list XCCAS $sizes::ccas_n XCVG $sizes::cvg_n XCDD $sizes::cdd_n]
+
+# Read the op-amp unit counts
+namespace eval servo [list source [file join $root design servo_params.tcl]]
+array set servo_units [list XRBIAS $servo::op_rbias_n XMDP [expr {2 * $servo::op_dummies}] \
+  XMDN [expr {2 * $servo::op_dummies}]]
 
 # Remove a bad netlist, so that make builds it again
 proc fail {cell message} {
@@ -87,6 +92,17 @@ foreach cell $cells {
       set drawn [llength [lsearch -all -regexp $devices "^$prefix\\d* "]]
       if {$drawn != $units($prefix)} {
         fail $cell "$drawn $prefix units drawn, lna_params.tcl asks for $units($prefix)"
+      }
+    }
+  }
+
+  # Match the drawn RBIAS units and dummies to servo_params.tcl, because the generator fixes their count
+  if {$cell eq "servo_opamp"} {
+    foreach prefix [array names servo_units] {
+      set drawn [llength [lsearch -all -regexp $devices "^$prefix\\d+ "]]
+      if {$drawn != $servo_units($prefix)} {
+        fail $cell "$drawn $prefix units drawn, servo_params.tcl asks for $servo_units($prefix)\
+          (run tclsh xschem/servo_opamp_sch.tcl)"
       }
     }
   }

@@ -28,4 +28,5 @@ set lvs_netlist 1
 
 # Load device sizes and the diffusion formula for the tcleval() attributes
 oroma_source [file normalize [file join $oroma_xschem_dir .. design lna_params.tcl]]
+oroma_source [file normalize [file join $oroma_xschem_dir .. design servo_params.tcl]]
 oroma_source [file normalize [file join $oroma_xschem_dir .. oroma lib diffusion.tcl]]

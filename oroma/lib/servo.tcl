@@ -1647,6 +1647,9 @@ proc servo::markdown {ctx study commit command} {
         lappend lines {*}[record_lines $ctx $record]
     }
     lappend lines {*}[pick_lines $ctx $study]
+    if {[dict exists $study opamp]} {
+        lappend lines {*}[opamp::markdown $ctx [dict get $study opamp]]
+    }
     return $lines
 }
 
@@ -1728,6 +1731,22 @@ proc servo::main {options command} {
             [signed [lindex [dict get $record spread] 1]] [expr {[dict get $record supply_ok] ? "met" : "broken"}]]
     }
     puts "servo: pick [expr {[dict get $study pick] eq "" ? "none" : "attempt [dict get $study pick]"}], taken forward [expr {[dict get $study forward] eq "" ? "none" : "attempt [dict get $study forward]"}]"
+
+    # Size the op-amp for the attempt picked or taken forward, and write its sizes
+    set taken [expr {[dict get $study pick] ne "" ? [dict get $study pick] : [dict get $study forward]}]
+    foreach record [dict get $study records] {
+        if {$taken ne "" && [dict get $record label] eq $taken} {
+            dict set study opamp [opamp::study $ctx $record [file join [dict get $options work] opamp]]
+            foreach candidate [dict get $study opamp candidates] {
+                set misses [dict get $candidate misses]
+                puts "servo: op-amp, [dict get $candidate topology] topology, [expr {[llength $misses] == 0 ? "meets every check" : "rejected: [join $misses {; }]"}]"
+            }
+            if {[dict get $options params] ne ""} {
+                opamp::write_params [dict get [opamp::taken [dict get $study opamp]] sizes] [dict get $options params].tcl [dict get $options params].spice $command
+                puts "servo: wrote [dict get $options params].tcl and .spice"
+            }
+        }
+    }
     write_result $study [dict get $options out] $command
     set text [join [markdown $ctx $study [study::commit] $command] \n]
     puts $text

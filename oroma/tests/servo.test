@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
-foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim servo} {
+foreach library {spice limits characterise mismatch table params network passives solve noisesim swing study check_solver emit trim servo opamp} {
     source [file join $root oroma lib $library.tcl]
 }
 source [file join $root benches gate_resistance.tcl]

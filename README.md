@@ -10,12 +10,13 @@ The sizes stand once, in `design/lna_params.tcl` (schematics and layout scripts)
 `design/lna_params.spice` (testbenches), which `oroma emit` writes from the results of `oroma solve` and
 `oroma trim`. The xschem schematics, the Magic layout scripts and the ngspice benches all read them.
 `doc/first_sizing.md` gives the sized block, its sign-off figures and the hand sizes that came before.
-`doc/servo_study.md` compares the two cores of the gm servo; no attempt meets every limit, and the core it takes forward is not drawn yet.
+`doc/servo_study.md` compares the two cores of the gm servo; no attempt meets every limit, and the core it takes forward is not drawn yet. It also sizes the servo op-amp `servo_opamp`, which is drawn and signed off as a cell of its own (`doc/servo_opamp.md`).
 
 ## Set-up and use
 
 You need a machine with the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem 3.4, Magic 8.3,
-netgen, KLayout, ngspice 45, Tcl 8.6 and the `signoff` command. Two commands do all the work from a fresh
+netgen, KLayout, ngspice 45, Tcl 8.6, python3 with the `klayout` module (for the layout check) and the
+`signoff` command. Two commands do all the work from a fresh
 clone:
 
 | Command | What it does |
@@ -141,6 +142,20 @@ rows in the model. When none does, it takes forward the attempt with the least B
 those that meet both Monte Carlo rows and every supply row, and says which limit each misses. It gives
 the op-amp's input pair, sensed-node range, offset and current for the attempt picked or taken forward.
 
+For the attempt picked or taken forward, `make servo` then sizes the servo op-amp
+(`oroma/lib/opamp.tcl`). It runs the loop's other part in ngspice at each corner in both modes (VG
+driven by an AC source, the sensed difference read), sets the gain-bandwidth so that the loop crosses
+where that part keeps its phase, and sizes two topologies from the gm/ID tables and the AVT fit: an
+nfet pair on a pfet mirror, and a common-gate pfet input whose sources take the sensed nodes. Each is
+run as a follower swept across its input and open loop at its load at tt, ss and ff at -40, 27 and
+85 C, at ss, 85 C and 1.8 V for its current, and as 40 followers with mismatch; the whole loop's phase
+margin is the product of its open-loop response and the other part. A sizing is rejected, with the
+reason, when its input range misses the sensed nodes at any run, it draws more than the supply rows
+count, its offset puts a Monte Carlo row past 5 %, or the loop keeps less than 60 degrees. The first
+topology that passes is written to `design/servo_params.tcl` and `design/servo_params.spice`, which the
+schematic, layout and benches of `servo_opamp` read; `--params STEM` moves them, and `--params ""`
+writes none.
+
 `make check-servo` reads `build/oroma/servo/servo.tcl` and fails when an attempt's predicted sigma
 of either gm row lies more than a factor of 1.5 from its 40 samples, either way. It runs
 `tclsh oroma/oroma.tcl check-servo ?--study FILE?`. `.ci/run` runs both targets.
@@ -162,6 +177,18 @@ ideal source at `vg_dect` or `vg_bt` and tie the temporary REPL pin to VDD, so t
 | p1db_dect, p1db_bt | stepped one-tone .tran | p1db_dbm |
 | gm_dect, gm_bt | .ac at 100 MHz with RFOUT shorted through 1 nF | gm_error_pct |
 | supply_dect, supply_bt | .op at 1.8 V | idd_ma |
+| offset | .op of `servo_opamp` as a follower at 0.8 VDD | vos_mv (and the stretch row opamp_offset over 40 samples) |
+| opamp_ac | .ac of `servo_opamp` open loop at its loop load, its DC point held by an ideal buffer from a 1 Gohm, 1 F low-pass | gain_db, ugf_khz, pm_deg, idd_ua |
+| layout_check, layout_check_opamp | `python3 oroma/layout_check.py`, the project's layout check, once | faults |
+
+The layout check reads a GDS and finds by connectivity, from the port labels only, that a closed tap
+ring surrounds every gate on RFIN in `lna_top` (M0), and in `servo_opamp` every device with a source on
+INP or INN, and that the op-amp's input row reads dummy, M1, M2, M2, M1, dummy. It holds the gate (or
+source) width it finds on each net to the extracted netlist within 1 %, prints a line for each finding
+and `faults = N`, and exits non-zero when it can't decide (a missing file, cell or label, or a netlist
+line it can't read). Its own rows `layout_faults` and `opamp_layout_faults` must read 0, and the faults
+`guard_ring_deleted` and `opamp_dummy_deleted` remove the ring around M0 and a dummy of the op-amp's
+input row. Run it by hand with `python3 oroma/layout_check.py --help`.
 
 `make benches/gate_resistance.spice` computes the distributed gate resistance of the M0 fingers from
 `design/lna_params.tcl` and the kit's poly resistivity, for the noise budget. No bench adds it, because
