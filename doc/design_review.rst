@@ -19,7 +19,7 @@ reviewer who had no part in them, with the requirements, the plan and the code; 
 ``oroma/tests/servo_review.test``. Rows 80, 81, 83, 84, 89 and 90 were found while sizing and drawing the
 servo op-amp, and rows 82 and 85 to 88 come from a review of the op-amp by a reviewer who had no part in
 it, with the requirements and the plan; its cases are in ``oroma/tests/opamp_review.test``. The figures
-of rows 7, 14, 63 and 80 to 88 come from ``make servo`` on the commit that the pending rows name. A row
+of rows 7, 14, 63 and 80 to 88 come from ``make servo`` on commit e79a0f3 (``doc/servo_study.md``). A row
 whose part is not built
 yet says so and names the build step that will cover it, and its item stands in ``signoff/pending``.
 
