@@ -3,6 +3,10 @@
 namespace eval noisesim {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable netlist [file join $root build xschem lna_top.spice]
+
+    # The schematics that lna_top holds, whose sizes the parameter file design/lna_params.tcl gives;
+    # servo_opamp takes its sizes from design/servo_params.tcl and is not placed in lna_top yet
+    variable cells {lna_core lna_band_switch lna_top}
     variable boltzmann 1.380649e-23
     variable t0 290.0
     variable source_ohms 50.0
@@ -38,8 +42,9 @@ proc noisesim::read_text {path} {
 # Map each size parameter of the schematics to the netlist lines it sets
 proc noisesim::size_map {} {
     variable root
+    variable cells
     set map [dict create]
-    foreach path [lsort [glob -nocomplain [file join $root xschem *.sch]]] {
+    foreach path [lmap cell $cells {file join $root xschem $cell.sch}] {
         set cell [file rootname [file tail $path]]
         set text [read_text $path]
         foreach {all properties} [regexp -all -inline {\nC \{[^\}]*\}[^\{\n]*\{([^\}]*)\}} $text] {
@@ -60,8 +65,9 @@ proc noisesim::size_map {} {
 # Map each MOS instance of the schematics to the diffusion layout that its ad attribute names
 proc noisesim::layout_map {} {
     variable root
+    variable cells
     set map [dict create]
-    foreach path [lsort [glob -nocomplain [file join $root xschem *.sch]]] {
+    foreach path [lmap cell $cells {file join $root xschem $cell.sch}] {
         set cell [string tolower [file rootname [file tail $path]]]
         set text [read_text $path]
         foreach {all properties} [regexp -all -inline {\nC \{[^\}]*\}[^\{\n]*\{([^\}]*)\}} $text] {
