@@ -196,11 +196,16 @@ test lna-top-ring {passes: M0 in build/gds/lna_top.gds stands in a closed ring} 
     layout_check --gds build/gds/lna_top.gds --cell lna_top --ring RFIN
 } -result {exit 0 faults 0 failed {}}
 
-# The extracted netlist is written by signoff extract signoff/lna.toml lna_top
-testConstraint extracted [file exists build/extracted/lna_top.spice]
-
-test lna-top-netlist {passes: M0 has the same gate width in the layout and in its extracted netlist} -constraints extracted -body {
+# The extracted netlist is written by signoff extract signoff/lna.toml lna_top, which the case runs first
+test lna-top-netlist {passes: M0 has the same gate width in the layout and in its extracted netlist} -body {
+    exec signoff extract signoff/lna.toml lna_top >@ stdout 2>@ stderr
     layout_check --gds build/gds/lna_top.gds --cell lna_top --ring RFIN --netlist build/extracted/lna_top.spice
+} -result {exit 0 faults 0 failed {}}
+
+test servo-opamp-layout {passes: servo_opamp as drawn keeps its input devices in one ring and its input row in ABBA order, and its source widths agree with its extracted netlist} -body {
+    exec signoff extract signoff/lna.toml servo_opamp >@ stdout 2>@ stderr
+    layout_check --gds build/gds/servo_opamp.gds --cell servo_opamp --ring-source INP --ring-source INN \
+        --abba-source INP INN --netlist build/extracted/servo_opamp.spice
 } -result {exit 0 faults 0 failed {}}
 
 cleanupTests
