@@ -188,7 +188,6 @@ proc opamp::size_mirror {ctx record parts} {
     variable cc_side
     variable bias_current
     variable bias_gm_id
-    variable offset_share
     variable density_ratio
     variable p2_factor
     variable loop_lag
@@ -203,13 +202,9 @@ proc opamp::size_mirror {ctx record parts} {
     set l $length
 
     # Offset: pair and load each take half the room in quadrature
-    set room [expr {min([dict get $record room dect], [dict get $record room bt])}]
-    if {!($room > 0)} {
-        error "the record leaves no offset room for the op-amp"
-    }
-    set target [expr {$offset_share * $room / sqrt(2)}]
-    set pair_avt [expr {[dict get $avt nfet_01v8 avt_pair] * (1 + [dict get $avt nfet_01v8 avt_length] / $l)}]
-    set load_avt [expr {[dict get $avt pfet_01v8 avt_pair] * (1 + [dict get $avt pfet_01v8 avt_length] / $l)}]
+    lassign [offset_target $record] room target
+    set pair_avt [pair_avt $avt nfet_01v8 $l]
+    set load_avt [pair_avt $avt pfet_01v8 $l]
     lassign [fingers [expr {($pair_avt / $target) ** 2 / $l}]] in_w in_nf
 
     lassign [bandwidth $ctx $parts] gbw crossing cc gm1
@@ -284,6 +279,25 @@ proc opamp::size_mirror {ctx record parts} {
     return [dict create sizes $sizes predicted $predicted]
 }
 
+# Give the offset room that the record leaves the op-amp, the tighter mode, and the sigma that each of
+# two matched pairs may take of it in quadrature, in mV
+proc opamp::offset_target {record} {
+    variable offset_share
+    set room [expr {min([dict get $record room dect], [dict get $record room bt])}]
+    if {!($room > 0)} {
+        error "the record leaves no offset room for the op-amp"
+    }
+    return [list $room [expr {$offset_share * $room / sqrt(2)}]]
+}
+
+# Give the AVT of a pair of one device at length l, with its length term, in mV um
+proc opamp::pair_avt {avt device l} {
+    if {![dict exists $avt $device avt_pair] || ![dict exists $avt $device avt_length]} {
+        error "device $device missing from the mismatch table"
+    }
+    return [expr {[dict get $avt $device avt_pair] * (1 + [dict get $avt $device avt_length] / $l)}]
+}
+
 # Give the gain-bandwidth from the loop parts, where every part keeps its phase within the lag at the
 # crossing, the highest crossing, the Miller capacitance and the input transconductance they ask for
 proc opamp::bandwidth {ctx parts} {
@@ -317,7 +331,6 @@ proc opamp::size_cg {ctx record parts} {
     variable length
     variable bias_current
     variable bias_gm_id
-    variable offset_share
     variable density_ratio
     variable p2_factor
     variable resistor_width
@@ -331,13 +344,9 @@ proc opamp::size_cg {ctx record parts} {
     set l $length
 
     # Offset: the pfet pair and the nfet mirror each take half the room in quadrature
-    set room [expr {min([dict get $record room dect], [dict get $record room bt])}]
-    if {!($room > 0)} {
-        error "the record leaves no offset room for the op-amp"
-    }
-    set target [expr {$offset_share * $room / sqrt(2)}]
-    set pair_avt [expr {[dict get $avt pfet_01v8 avt_pair] * (1 + [dict get $avt pfet_01v8 avt_length] / $l)}]
-    set mirror_avt [expr {[dict get $avt nfet_01v8 avt_pair] * (1 + [dict get $avt nfet_01v8 avt_length] / $l)}]
+    lassign [offset_target $record] room target
+    set pair_avt [pair_avt $avt pfet_01v8 $l]
+    set mirror_avt [pair_avt $avt nfet_01v8 $l]
     lassign [fingers [expr {($pair_avt / $target) ** 2 / $l}]] in_w in_nf
 
     # The pair is driven at its sources with its well on VDD, so its transconductance is gm + gmbs.
